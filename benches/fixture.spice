@@ -1,0 +1,38 @@
+* Bench fixture shared by the PA benches: supplies, drive, clock, reference,
+* transformer and load around pa_top. Each bench adds REQ, EN, RST_N and TRIM.
+
+.include ../spice/pa_top.spice
+.include ../spice/xfmr.spice
+
+.param f0=900e6 period={1/f0} edge=100p
+
+* SUPPLIES
+vddpa vddpa 0 {vdd}
+vddd vddd 0 {vdd}
+
+* DRIVE
+* Complementary 0-to-vdd squares behind 50 ohm; phase rides on these edges.
+vrf_p rf_p_src 0 pulse(0 {vdd} 0 {edge} {edge} {period/2-edge} {period})
+vrf_n rf_n_src 0 pulse({vdd} 0 0 {edge} {edge} {period/2-edge} {period})
+rrf_p rf_p_src rfin_p 50
+rrf_n rf_n_src rfin_n 50
+
+* DECODER CLOCK
+* 100 MHz, rising edges at 5 ns + k 10 ns.
+vclk clk_src 0 pulse(0 {vdd} 4.95n {edge} {edge} {5n-edge} 10n)
+rclk clk_src clk 100
+
+* REFERENCE
+* 100 uA from a PMOS mirror on a supply of its own, so the pin sees a real compliance
+* and its current (viref) can be counted apart. It stays on in power-down.
+vref_sup ref_sup 0 {vdd}
+iref_set iref_gate 0 100u
+xref_diode iref_gate iref_gate ref_sup ref_sup sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=15 as=15 pd=110 ps=110
+xref_out iref_src iref_gate ref_sup ref_sup sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=15 as=15 pd=110 ps=110
+viref iref_src iref 0
+
+* PA AND LOAD
+xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 trim1 trim0
++ iref vddpa vddd 0 pa_top
+xout drn_p drn_n vddpa sec 0 xfmr
+rload sec 0 50

@@ -1,0 +1,49 @@
+* Tank trim: 3-step successive approximation at the top entry, inside the bench's
+* own transient. The bench sets tstop (its end time) before this block and adds its
+* own stops. Each step applies a code, waits 4 ns and takes the phase error of the
+* drains against the switch drive over 9 drive periods. A positive error means the
+* tank sits above f0, so the bit is kept.
+
+.control
+set num_threads=1
+save v(vddd) v(drn_p) v(drn_n) v(sec) v(rfin_p) v(rfin_n) v(xpa.gp5) v(xpa.gn5) i(vddpa) i(vddd) i(viref)
+let fdrive = 900e6
+let trim_code = 0
+let trim_bit = 4
+let trim_start = 10n
+stop when time = 20n
+stop when time = 34n
+stop when time = 48n
+tran 5p $tstop 0 5p
+let supply = v(vddd)[0]
+while trim_bit >= 1
+  let trim_code = trim_code + trim_bit
+  let phase_arg = 2*pi*fdrive*time
+  let drain_re = (v(drn_p) - v(drn_n))*cos(phase_arg)
+  let drain_im = (v(drn_p) - v(drn_n))*sin(phase_arg)
+  let gate_re = (v(xpa.gp5) - v(xpa.gn5))*cos(phase_arg)
+  let gate_im = (v(xpa.gp5) - v(xpa.gn5))*sin(phase_arg)
+  let trim_stop = trim_start + 10n
+  meas tran trim_dre integ drain_re from=$&trim_start to=$&trim_stop
+  meas tran trim_dim integ drain_im from=$&trim_start to=$&trim_stop
+  meas tran trim_gre integ gate_re from=$&trim_start to=$&trim_stop
+  meas tran trim_gim integ gate_im from=$&trim_start to=$&trim_stop
+  let trim_error = 180/pi*(ph(trim_dre - j(trim_dim)) - ph(trim_gre - j(trim_gim))) - 180
+  let trim_error = trim_error - 360*floor((trim_error + 180)/360)
+  print trim_code trim_error
+  if trim_error < 0
+    let trim_code = trim_code - trim_bit
+  end
+  let trim_bit = floor(trim_bit/2)
+  let next_code = trim_code + trim_bit
+  let level2 = supply*floor(next_code/4)
+  let level1 = supply*(floor(next_code/2) - 2*floor(next_code/4))
+  let level0 = supply*(next_code - 2*floor(next_code/2))
+  alter vtrim2 dc = $&level2
+  alter vtrim1 dc = $&level1
+  alter vtrim0 dc = $&level0
+  let trim_start = trim_stop + 4n
+  resume
+end
+print trim_code
+.endc

@@ -1,0 +1,57 @@
+* beckonlock PA: decoder, driver, core and bias
+
+.subckt pa_top RFIN_P RFIN_N DRN_P DRN_N REQ5 REQ4 REQ3 REQ2 REQ1 REQ0 CLK RST_N EN
++ TRIM2 TRIM1 TRIM0 IREF VDDPA VDDD VSS
+
+* DECODER
+* amp_ctrl runs in Icarus through d_cosim. Bridge edges are set explicitly, because
+* XSPICE defaults to 1 ns.
+.model dec_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd} rise_delay=10p fall_delay=10p)
+.model dec_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
+.model dec_vlog d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/amp_ctrl.vvp"]
+abridge_in [CLK RST_N EN REQ5 REQ4 REQ3 REQ2 REQ1 REQ0] [d_clk d_rst_n d_en d_req5 d_req4 d_req3 d_req2 d_req1 d_req0] dec_in
+adecoder [d_clk d_rst_n d_en d_req5 d_req4 d_req3 d_req2 d_req1 d_req0]
++ [d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_t3 d_t2 d_t1 d_t0] dec_vlog
+abridge_out [d_a5 d_a4 d_a3 d_a2 d_a1 d_a0 d_t3 d_t2 d_t1 d_t0]
++ [bridge_a5 bridge_a4 bridge_a3 bridge_a2 bridge_a1 bridge_a0 bridge_t3 bridge_t2 bridge_t1 bridge_t0] dec_out
+
+* Decoder outputs reach the driver and the tail through kit buffers, never straight
+* from a bridge.
+xbuf_a5 bridge_a5 VSS VSS VDDD VDDD A5 sky130_fd_sc_hd__buf_2
+xbuf_a4 bridge_a4 VSS VSS VDDD VDDD A4 sky130_fd_sc_hd__buf_2
+xbuf_a3 bridge_a3 VSS VSS VDDD VDDD A3 sky130_fd_sc_hd__buf_2
+xbuf_a2 bridge_a2 VSS VSS VDDD VDDD A2 sky130_fd_sc_hd__buf_2
+xbuf_a1 bridge_a1 VSS VSS VDDD VDDD A1 sky130_fd_sc_hd__buf_2
+xbuf_a0 bridge_a0 VSS VSS VDDD VDDD A0 sky130_fd_sc_hd__buf_2
+xbuf_t3 bridge_t3 VSS VSS VDDD VDDD T3 sky130_fd_sc_hd__buf_2
+xbuf_t2 bridge_t2 VSS VSS VDDD VDDD T2 sky130_fd_sc_hd__buf_2
+xbuf_t1 bridge_t1 VSS VSS VDDD VDDD T1 sky130_fd_sc_hd__buf_2
+xbuf_t0 bridge_t0 VSS VSS VDDD VDDD T0 sky130_fd_sc_hd__buf_2
+
+* BLOCKS
+xdrv RFIN_P RFIN_N EN A5 A4 A3 A2 A1 A0 GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0
++ VDDD VSS drv
+xcore DRN_P DRN_N GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0 T3 T2 T1 T0
++ TRIM2 TRIM1 TRIM0 VCASC VTAIL VOSCG VDDPA VDDD VSS pa_core
+xbias IREF EN VCASC VTAIL VOSCG VDDD VSS bias
+
+* ESTIMATED WIRE LOADS
+* About 2 fF a switch unit on each gate net, plus the run from the driver.
+cw_gp5 GP5 VSS 74f
+cw_gp4 GP4 VSS 42f
+cw_gp3 GP3 VSS 26f
+cw_gp2 GP2 VSS 18f
+cw_gp1 GP1 VSS 14f
+cw_gp0 GP0 VSS 12f
+cw_gn5 GN5 VSS 74f
+cw_gn4 GN4 VSS 42f
+cw_gn3 GN3 VSS 26f
+cw_gn2 GN2 VSS 18f
+cw_gn1 GN1 VSS 14f
+cw_gn0 GN0 VSS 12f
+cw_drn_p DRN_P VSS 100f
+cw_drn_n DRN_N VSS 100f
+cw_vcasc VCASC VSS 60f
+cw_vtail VTAIL VSS 20f
+cw_voscg VOSCG VSS 20f
+.ends pa_top

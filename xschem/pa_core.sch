@@ -1,0 +1,356 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -1000 0 0 0 {name=p1 lab=DRN_P}
+C {iopin.sym} -1000 40 0 0 {name=p2 lab=DRN_N}
+C {ipin.sym} -1000 80 0 0 {name=p3 lab=GP5}
+C {ipin.sym} -1000 120 0 0 {name=p4 lab=GP4}
+C {ipin.sym} -1000 160 0 0 {name=p5 lab=GP3}
+C {ipin.sym} -1000 200 0 0 {name=p6 lab=GP2}
+C {ipin.sym} -1000 240 0 0 {name=p7 lab=GP1}
+C {ipin.sym} -1000 280 0 0 {name=p8 lab=GP0}
+C {ipin.sym} -1000 320 0 0 {name=p9 lab=GN5}
+C {ipin.sym} -1000 360 0 0 {name=p10 lab=GN4}
+C {ipin.sym} -1000 400 0 0 {name=p11 lab=GN3}
+C {ipin.sym} -1000 440 0 0 {name=p12 lab=GN2}
+C {ipin.sym} -1000 480 0 0 {name=p13 lab=GN1}
+C {ipin.sym} -1000 520 0 0 {name=p14 lab=GN0}
+C {ipin.sym} -1000 560 0 0 {name=p15 lab=T3}
+C {ipin.sym} -1000 600 0 0 {name=p16 lab=T2}
+C {ipin.sym} -1000 640 0 0 {name=p17 lab=T1}
+C {ipin.sym} -1000 680 0 0 {name=p18 lab=T0}
+C {ipin.sym} -1000 720 0 0 {name=p19 lab=TRIM2}
+C {ipin.sym} -1000 760 0 0 {name=p20 lab=TRIM1}
+C {ipin.sym} -1000 800 0 0 {name=p21 lab=TRIM0}
+C {ipin.sym} -1000 840 0 0 {name=p22 lab=VCASC}
+C {ipin.sym} -1000 880 0 0 {name=p23 lab=VTAIL}
+C {ipin.sym} -1000 920 0 0 {name=p24 lab=VOSCG}
+C {iopin.sym} -1000 960 0 0 {name=p25 lab=VDDPA}
+C {iopin.sym} -1000 1000 0 0 {name=p26 lab=VDDD}
+C {iopin.sym} -1000 1040 0 0 {name=p27 lab=VSS}
+T {SWITCH ARRAY} -40 -220 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MCP0 L=0.5 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 0 0 0 {name=l1 lab=VCASC}
+C {lab_pin.sym} 20 -30 0 0 {name=l2 lab=DRN_P}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=swp0}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MSP0 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 200 0 0 {name=l5 lab=GP0}
+C {lab_pin.sym} 20 170 0 0 {name=l6 lab=swp0}
+C {lab_pin.sym} 20 230 0 0 {name=l7 lab=VSS}
+C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 0 0 0 {name=MCP1 L=0.5 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 200 0 0 0 {name=l9 lab=VCASC}
+C {lab_pin.sym} 240 -30 0 0 {name=l10 lab=DRN_P}
+C {lab_pin.sym} 240 30 0 0 {name=l11 lab=swp1}
+C {lab_pin.sym} 240 0 0 0 {name=l12 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 220 200 0 0 {name=MSP1 L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 200 0 0 {name=l13 lab=GP1}
+C {lab_pin.sym} 240 170 0 0 {name=l14 lab=swp1}
+C {lab_pin.sym} 240 230 0 0 {name=l15 lab=VSS}
+C {lab_pin.sym} 240 200 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 0 0 0 {name=MCP2 L=0.5 W=88 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 0 0 0 {name=l17 lab=VCASC}
+C {lab_pin.sym} 460 -30 0 0 {name=l18 lab=DRN_P}
+C {lab_pin.sym} 460 30 0 0 {name=l19 lab=swp2}
+C {lab_pin.sym} 460 0 0 0 {name=l20 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 440 200 0 0 {name=MSP2 L=0.15 W=20 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 200 0 0 {name=l21 lab=GP2}
+C {lab_pin.sym} 460 170 0 0 {name=l22 lab=swp2}
+C {lab_pin.sym} 460 230 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 460 200 0 0 {name=l24 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 0 0 0 {name=MCP3 L=0.5 W=176 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 640 0 0 0 {name=l25 lab=VCASC}
+C {lab_pin.sym} 680 -30 0 0 {name=l26 lab=DRN_P}
+C {lab_pin.sym} 680 30 0 0 {name=l27 lab=swp3}
+C {lab_pin.sym} 680 0 0 0 {name=l28 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 660 200 0 0 {name=MSP3 L=0.15 W=40 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 200 0 0 {name=l29 lab=GP3}
+C {lab_pin.sym} 680 170 0 0 {name=l30 lab=swp3}
+C {lab_pin.sym} 680 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 680 200 0 0 {name=l32 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 0 0 0 {name=MCP4 L=0.5 W=352 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 860 0 0 0 {name=l33 lab=VCASC}
+C {lab_pin.sym} 900 -30 0 0 {name=l34 lab=DRN_P}
+C {lab_pin.sym} 900 30 0 0 {name=l35 lab=swp4}
+C {lab_pin.sym} 900 0 0 0 {name=l36 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 200 0 0 {name=MSP4 L=0.15 W=80 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 200 0 0 {name=l37 lab=GP4}
+C {lab_pin.sym} 900 170 0 0 {name=l38 lab=swp4}
+C {lab_pin.sym} 900 230 0 0 {name=l39 lab=VSS}
+C {lab_pin.sym} 900 200 0 0 {name=l40 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=MCP5 L=0.5 W=704 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1080 0 0 0 {name=l41 lab=VCASC}
+C {lab_pin.sym} 1120 -30 0 0 {name=l42 lab=DRN_P}
+C {lab_pin.sym} 1120 30 0 0 {name=l43 lab=swp5}
+C {lab_pin.sym} 1120 0 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 200 0 0 {name=MSP5 L=0.15 W=160 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 200 0 0 {name=l45 lab=GP5}
+C {lab_pin.sym} 1120 170 0 0 {name=l46 lab=swp5}
+C {lab_pin.sym} 1120 230 0 0 {name=l47 lab=VSS}
+C {lab_pin.sym} 1120 200 0 0 {name=l48 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 600 0 0 {name=MCN0 L=0.5 W=22 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l49 lab=VCASC}
+C {lab_pin.sym} 20 570 0 0 {name=l50 lab=DRN_N}
+C {lab_pin.sym} 20 630 0 0 {name=l51 lab=swn0}
+C {lab_pin.sym} 20 600 0 0 {name=l52 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MSN0 L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l53 lab=GN0}
+C {lab_pin.sym} 20 770 0 0 {name=l54 lab=swn0}
+C {lab_pin.sym} 20 830 0 0 {name=l55 lab=VSS}
+C {lab_pin.sym} 20 800 0 0 {name=l56 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 220 600 0 0 {name=MCN1 L=0.5 W=44 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 200 600 0 0 {name=l57 lab=VCASC}
+C {lab_pin.sym} 240 570 0 0 {name=l58 lab=DRN_N}
+C {lab_pin.sym} 240 630 0 0 {name=l59 lab=swn1}
+C {lab_pin.sym} 240 600 0 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 220 800 0 0 {name=MSN1 L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 800 0 0 {name=l61 lab=GN1}
+C {lab_pin.sym} 240 770 0 0 {name=l62 lab=swn1}
+C {lab_pin.sym} 240 830 0 0 {name=l63 lab=VSS}
+C {lab_pin.sym} 240 800 0 0 {name=l64 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 440 600 0 0 {name=MCN2 L=0.5 W=88 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 600 0 0 {name=l65 lab=VCASC}
+C {lab_pin.sym} 460 570 0 0 {name=l66 lab=DRN_N}
+C {lab_pin.sym} 460 630 0 0 {name=l67 lab=swn2}
+C {lab_pin.sym} 460 600 0 0 {name=l68 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 440 800 0 0 {name=MSN2 L=0.15 W=20 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 800 0 0 {name=l69 lab=GN2}
+C {lab_pin.sym} 460 770 0 0 {name=l70 lab=swn2}
+C {lab_pin.sym} 460 830 0 0 {name=l71 lab=VSS}
+C {lab_pin.sym} 460 800 0 0 {name=l72 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 600 0 0 {name=MCN3 L=0.5 W=176 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 640 600 0 0 {name=l73 lab=VCASC}
+C {lab_pin.sym} 680 570 0 0 {name=l74 lab=DRN_N}
+C {lab_pin.sym} 680 630 0 0 {name=l75 lab=swn3}
+C {lab_pin.sym} 680 600 0 0 {name=l76 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 660 800 0 0 {name=MSN3 L=0.15 W=40 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 640 800 0 0 {name=l77 lab=GN3}
+C {lab_pin.sym} 680 770 0 0 {name=l78 lab=swn3}
+C {lab_pin.sym} 680 830 0 0 {name=l79 lab=VSS}
+C {lab_pin.sym} 680 800 0 0 {name=l80 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 880 600 0 0 {name=MCN4 L=0.5 W=352 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 860 600 0 0 {name=l81 lab=VCASC}
+C {lab_pin.sym} 900 570 0 0 {name=l82 lab=DRN_N}
+C {lab_pin.sym} 900 630 0 0 {name=l83 lab=swn4}
+C {lab_pin.sym} 900 600 0 0 {name=l84 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 800 0 0 {name=MSN4 L=0.15 W=80 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 860 800 0 0 {name=l85 lab=GN4}
+C {lab_pin.sym} 900 770 0 0 {name=l86 lab=swn4}
+C {lab_pin.sym} 900 830 0 0 {name=l87 lab=VSS}
+C {lab_pin.sym} 900 800 0 0 {name=l88 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 600 0 0 {name=MCN5 L=0.5 W=704 nf=128 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1080 600 0 0 {name=l89 lab=VCASC}
+C {lab_pin.sym} 1120 570 0 0 {name=l90 lab=DRN_N}
+C {lab_pin.sym} 1120 630 0 0 {name=l91 lab=swn5}
+C {lab_pin.sym} 1120 600 0 0 {name=l92 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 0 0 {name=MSN5 L=0.15 W=160 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 800 0 0 {name=l93 lab=GN5}
+C {lab_pin.sym} 1120 770 0 0 {name=l94 lab=swn5}
+C {lab_pin.sym} 1120 830 0 0 {name=l95 lab=VSS}
+C {lab_pin.sym} 1120 800 0 0 {name=l96 lab=VSS}
+T {unit is a 5/0.15 switch under a 22/0.5 cascode, segment k has 2^k units in W and nf} -40 -160 0 0 0.2 0.2 {}
+T {63 units give 5.8 ohm a side at tt and 8.4 ohm at ss_hot, so the on-drain stays near 0.25 V at 35 mA} -40 -130 0 0 0.2 0.2 {}
+T {thick cascode takes the pi VDD swing, thin switch drain sits near VCASC - Vth (1.0 V at tt)} -40 100 0 0 0.2 0.2 {}
+T {OSCILLATOR PAIR} 1660 -220 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 0 0 0 {name=MOP L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1680 0 0 0 {name=l97 lab=og_p}
+C {lab_pin.sym} 1720 -30 0 0 {name=l98 lab=DRN_P}
+C {lab_pin.sym} 1720 30 0 0 {name=l99 lab=tail}
+C {lab_pin.sym} 1720 0 0 0 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MON L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1980 0 0 0 {name=l101 lab=og_n}
+C {lab_pin.sym} 2020 -30 0 0 {name=l102 lab=DRN_N}
+C {lab_pin.sym} 2020 30 0 0 {name=l103 lab=tail}
+C {lab_pin.sym} 2020 0 0 0 {name=l104 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 250 0 0 {name=CCP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 220 0 0 {name=l105 lab=DRN_N}
+C {lab_pin.sym} 1700 280 0 0 {name=l106 lab=og_p}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 250 0 0 {name=CGP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 220 0 0 {name=l107 lab=og_p}
+C {lab_pin.sym} 1800 280 0 0 {name=l108 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 1900 250 0 0 {name=RGP W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1900 220 0 0 {name=l109 lab=VOSCG}
+C {lab_pin.sym} 1900 280 0 0 {name=l110 lab=og_p}
+C {lab_pin.sym} 1880 250 0 0 {name=l111 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 250 0 0 {name=CCN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 220 0 0 {name=l112 lab=DRN_P}
+C {lab_pin.sym} 2000 280 0 0 {name=l113 lab=og_n}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 250 0 0 {name=CGN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2100 220 0 0 {name=l114 lab=og_n}
+C {lab_pin.sym} 2100 280 0 0 {name=l115 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2200 250 0 0 {name=RGN W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 220 0 0 {name=l116 lab=VOSCG}
+C {lab_pin.sym} 2200 280 0 0 {name=l117 lab=og_n}
+C {lab_pin.sym} 2180 250 0 0 {name=l118 lab=VSS}
+T {thick pair, since each drain swings to pi VDD. Wider devices only add drain capacitance,} 1660 -160 0 0 0.2 0.2 {}
+T {because at the top code the tail node has just the on-drain's 0.2 V of headroom} 1660 -130 0 0 0.2 0.2 {}
+T {CC = CG: the gate follows about 0.4 of the opposite drain, coupling MIM under 4 V, Vgs under 2.5 V} 1660 330 0 0 0.2 0.2 {}
+T {RG sets the gate DC from VOSCG} 1660 360 0 0 0.2 0.2 {}
+T {TAIL} 1660 420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MTS0 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 520 0 0 {name=l119 lab=T0}
+C {lab_pin.sym} 1720 490 0 0 {name=l120 lab=tail}
+C {lab_pin.sym} 1720 550 0 0 {name=l121 lab=ts0}
+C {lab_pin.sym} 1720 520 0 0 {name=l122 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 720 0 0 {name=MTI0 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 720 0 0 {name=l123 lab=VTAIL}
+C {lab_pin.sym} 1720 690 0 0 {name=l124 lab=ts0}
+C {lab_pin.sym} 1720 750 0 0 {name=l125 lab=VSS}
+C {lab_pin.sym} 1720 720 0 0 {name=l126 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=MTS1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 520 0 0 {name=l127 lab=T1}
+C {lab_pin.sym} 1940 490 0 0 {name=l128 lab=tail}
+C {lab_pin.sym} 1940 550 0 0 {name=l129 lab=ts1}
+C {lab_pin.sym} 1940 520 0 0 {name=l130 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 720 0 0 {name=MTI1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1900 720 0 0 {name=l131 lab=VTAIL}
+C {lab_pin.sym} 1940 690 0 0 {name=l132 lab=ts1}
+C {lab_pin.sym} 1940 750 0 0 {name=l133 lab=VSS}
+C {lab_pin.sym} 1940 720 0 0 {name=l134 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 520 0 0 {name=MTS2 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 520 0 0 {name=l135 lab=T2}
+C {lab_pin.sym} 2160 490 0 0 {name=l136 lab=tail}
+C {lab_pin.sym} 2160 550 0 0 {name=l137 lab=ts2}
+C {lab_pin.sym} 2160 520 0 0 {name=l138 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 720 0 0 {name=MTI2 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 720 0 0 {name=l139 lab=VTAIL}
+C {lab_pin.sym} 2160 690 0 0 {name=l140 lab=ts2}
+C {lab_pin.sym} 2160 750 0 0 {name=l141 lab=VSS}
+C {lab_pin.sym} 2160 720 0 0 {name=l142 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 520 0 0 {name=MTS3 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 520 0 0 {name=l143 lab=T3}
+C {lab_pin.sym} 2380 490 0 0 {name=l144 lab=tail}
+C {lab_pin.sym} 2380 550 0 0 {name=l145 lab=ts3}
+C {lab_pin.sym} 2380 520 0 0 {name=l146 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2360 720 0 0 {name=MTI3 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2340 720 0 0 {name=l147 lab=VTAIL}
+C {lab_pin.sym} 2380 690 0 0 {name=l148 lab=ts3}
+C {lab_pin.sym} 2380 750 0 0 {name=l149 lab=VSS}
+C {lab_pin.sym} 2380 720 0 0 {name=l150 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 720 0 0 {name=CTAIL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2600 690 0 0 {name=l151 lab=tail}
+C {lab_pin.sym} 2600 750 0 0 {name=l152 lab=VSS}
+T {four equal units, 20/0.5 source at about 1.5 mA in saturation, 10/0.15 switch on top} 1660 480 0 0 0.2 0.2 {}
+T {CTAIL holds the tail when both gates fall,} 2560 800 0 0 0.2 0.2 {}
+T {so the tail switches stay within 1.98 V} 2560 830 0 0 0.2 0.2 {}
+T {TANK AND TRIM} 2760 -220 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CFP model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 0 {name=l153 lab=DRN_P}
+C {lab_pin.sym} 2800 30 0 0 {name=l154 lab=tank_mid}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 200 0 0 {name=CFN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 170 0 0 {name=l155 lab=DRN_N}
+C {lab_pin.sym} 2800 230 0 0 {name=l156 lab=tank_mid}
+C {sky130_fd_pr/res_high_po.sym} 2950 100 0 0 {name=RMID W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2950 70 0 0 {name=l157 lab=VDDPA}
+C {lab_pin.sym} 2950 130 0 0 {name=l158 lab=tank_mid}
+C {lab_pin.sym} 2930 100 0 0 {name=l159 lab=VSS}
+T {midpoint held at VDDPA, since a grounded midpoint puts VDD (1 + pi/2) on each half.} 2760 -160 0 0 0.2 0.2 {}
+T {CF is small because the array's drains} 2760 300 0 0 0.2 0.2 {}
+T {already hold most of the tank capacitance} 2760 330 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=CTA0 model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -30 0 0 {name=l160 lab=DRN_P}
+C {lab_pin.sym} 3200 30 0 0 {name=l161 lab=trp0_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 200 0 0 {name=CTB0 model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 170 0 0 {name=l162 lab=trp0_a}
+C {lab_pin.sym} 3200 230 0 0 {name=l163 lab=trp0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3220 430 0 0 {name=MTR0 L=0.5 W=57 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3200 430 0 0 {name=l164 lab=TRIM0}
+C {lab_pin.sym} 3240 400 0 0 {name=l165 lab=trp0}
+C {lab_pin.sym} 3240 460 0 0 {name=l166 lab=trn0}
+C {lab_pin.sym} 3240 430 0 0 {name=l167 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 660 0 0 {name=CTC0 model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 630 0 0 {name=l168 lab=trn0_a}
+C {lab_pin.sym} 3200 690 0 0 {name=l169 lab=trn0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 860 0 0 {name=CTD0 model=cap_mim_m3_1 W=10.9 L=10.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 830 0 0 {name=l170 lab=DRN_N}
+C {lab_pin.sym} 3200 890 0 0 {name=l171 lab=trn0_a}
+C {sky130_fd_pr/res_high_po.sym} 3400 100 0 0 {name=RTA0 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 70 0 0 {name=l172 lab=VDDPA}
+C {lab_pin.sym} 3400 130 0 0 {name=l173 lab=trp0_a}
+C {lab_pin.sym} 3380 100 0 0 {name=l174 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3400 330 0 0 {name=RTB0 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 300 0 0 {name=l175 lab=trp0}
+C {lab_pin.sym} 3400 360 0 0 {name=l176 lab=VSS}
+C {lab_pin.sym} 3380 330 0 0 {name=l177 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3400 560 0 0 {name=RTC0 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 530 0 0 {name=l178 lab=trn0}
+C {lab_pin.sym} 3400 590 0 0 {name=l179 lab=VSS}
+C {lab_pin.sym} 3380 560 0 0 {name=l180 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3400 760 0 0 {name=RTD0 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3400 730 0 0 {name=l181 lab=VDDPA}
+C {lab_pin.sym} 3400 790 0 0 {name=l182 lab=trn0_a}
+C {lab_pin.sym} 3380 760 0 0 {name=l183 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 0 0 0 {name=CTA1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 -30 0 0 {name=l184 lab=DRN_P}
+C {lab_pin.sym} 3700 30 0 0 {name=l185 lab=trp1_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 200 0 0 {name=CTB1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 170 0 0 {name=l186 lab=trp1_a}
+C {lab_pin.sym} 3700 230 0 0 {name=l187 lab=trp1}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3720 430 0 0 {name=MTR1 L=0.5 W=112 nf=23 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3700 430 0 0 {name=l188 lab=TRIM1}
+C {lab_pin.sym} 3740 400 0 0 {name=l189 lab=trp1}
+C {lab_pin.sym} 3740 460 0 0 {name=l190 lab=trn1}
+C {lab_pin.sym} 3740 430 0 0 {name=l191 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 660 0 0 {name=CTC1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 630 0 0 {name=l192 lab=trn1_a}
+C {lab_pin.sym} 3700 690 0 0 {name=l193 lab=trn1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3700 860 0 0 {name=CTD1 model=cap_mim_m3_1 W=15.6 L=15.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3700 830 0 0 {name=l194 lab=DRN_N}
+C {lab_pin.sym} 3700 890 0 0 {name=l195 lab=trn1_a}
+C {sky130_fd_pr/res_high_po.sym} 3900 100 0 0 {name=RTA1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3900 70 0 0 {name=l196 lab=VDDPA}
+C {lab_pin.sym} 3900 130 0 0 {name=l197 lab=trp1_a}
+C {lab_pin.sym} 3880 100 0 0 {name=l198 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3900 330 0 0 {name=RTB1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3900 300 0 0 {name=l199 lab=trp1}
+C {lab_pin.sym} 3900 360 0 0 {name=l200 lab=VSS}
+C {lab_pin.sym} 3880 330 0 0 {name=l201 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3900 560 0 0 {name=RTC1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3900 530 0 0 {name=l202 lab=trn1}
+C {lab_pin.sym} 3900 590 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 3880 560 0 0 {name=l204 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 3900 760 0 0 {name=RTD1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 3900 730 0 0 {name=l205 lab=VDDPA}
+C {lab_pin.sym} 3900 790 0 0 {name=l206 lab=trn1_a}
+C {lab_pin.sym} 3880 760 0 0 {name=l207 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 0 0 0 {name=CTA2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 -30 0 0 {name=l208 lab=DRN_P}
+C {lab_pin.sym} 4200 30 0 0 {name=l209 lab=trp2_a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 200 0 0 {name=CTB2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 170 0 0 {name=l210 lab=trp2_a}
+C {lab_pin.sym} 4200 230 0 0 {name=l211 lab=trp2}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 4220 430 0 0 {name=MTR2 L=0.5 W=225 nf=45 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 4200 430 0 0 {name=l212 lab=TRIM2}
+C {lab_pin.sym} 4240 400 0 0 {name=l213 lab=trp2}
+C {lab_pin.sym} 4240 460 0 0 {name=l214 lab=trn2}
+C {lab_pin.sym} 4240 430 0 0 {name=l215 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 660 0 0 {name=CTC2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 630 0 0 {name=l216 lab=trn2_a}
+C {lab_pin.sym} 4200 690 0 0 {name=l217 lab=trn2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4200 860 0 0 {name=CTD2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4200 830 0 0 {name=l218 lab=DRN_N}
+C {lab_pin.sym} 4200 890 0 0 {name=l219 lab=trn2_a}
+C {sky130_fd_pr/res_high_po.sym} 4400 100 0 0 {name=RTA2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 70 0 0 {name=l220 lab=VDDPA}
+C {lab_pin.sym} 4400 130 0 0 {name=l221 lab=trp2_a}
+C {lab_pin.sym} 4380 100 0 0 {name=l222 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 330 0 0 {name=RTB2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 300 0 0 {name=l223 lab=trp2}
+C {lab_pin.sym} 4400 360 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 4380 330 0 0 {name=l225 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 560 0 0 {name=RTC2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 530 0 0 {name=l226 lab=trn2}
+C {lab_pin.sym} 4400 590 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 4380 560 0 0 {name=l228 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 4400 760 0 0 {name=RTD2 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 730 0 0 {name=l229 lab=VDDPA}
+C {lab_pin.sym} 4400 790 0 0 {name=l230 lab=trn2_a}
+C {lab_pin.sym} 4380 760 0 0 {name=l231 lab=VSS}
+T {trim bits of 1.8, 3.6 and 7.2 % of f0. Two MIMs in series on each side of the thick switch share the drain swing} 2760 -130 0 0 0.2 0.2 {}
+T {switch W keeps its on-resistance well under the MIM pair's reactance. Its own capacitance also} 3160 1000 0 0 0.2 0.2 {}
+T {divides an off node's swing, which keeps |Vgs| under 5 V at ff_hot with TRIM = 000} 3160 1030 0 0 0.2 0.2 {}
+T {RTA and RTD hold the MIM midpoints at VDDPA, RTB and RTC the switch nodes at VSS} 3160 1060 0 0 0.2 0.2 {}
