@@ -24,3 +24,41 @@ build/rtl/amp_ctrl.vvp: $(RTL)
 	@mkdir -p build/rtl
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I rtl -s amp_ctrl_cosim -o $@ \
 		rtl/amp_ctrl_cosim.sv rtl/amp_ctrl.sv $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
+
+# STRESS PROBES
+build/stress_probes.spice: $(NETLISTS) spice/pa_top.spice benches/stress.sp scripts/stress.py
+	python3 scripts/stress.py probes $@
+
+netlist: build/stress_probes.spice
+
+# TARGETS
+CORNERS ?= tt
+SIM := signoff sim signoff/beckonlock.toml
+
+.PHONY: all table typ wake test plots
+
+all: netlist rtl
+
+# Block runs of every code and tail level, then the decoder's table and the steps entries
+table: netlist
+	python3 scripts/make_table.py $(CORNERS)
+
+# Every table entry at typical, about 25 minutes; the result goes to runs/
+typ: all
+	$(SIM) typ --corner tt > runs/typ_tt.log
+	cp build/signoff/beckonlock.sim.typ/spec/typ/tt/post.log runs/typ_tt.txt
+	cat runs/typ_tt.txt
+
+wake: all
+	$(SIM) wake --corner tt | grep -E 't_lock'
+
+test: all
+	python3 -m pytest -q tests
+	signoff run signoff/beckonlock.toml
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+# Datasheet plots from the last top run at tt and runs/typ_tt.txt
+plots:
+	$(SIM) top --corner tt > /dev/null
+	python3 scripts/plots.py

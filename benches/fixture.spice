@@ -1,5 +1,5 @@
 * Bench fixture shared by the PA benches: supplies, drive, clock, reference,
-* transformer and load around pa_top. Each bench adds REQ, EN, RST_N and TRIM.
+* transformer and load. Each bench adds the PA instance (xpa) and its controls.
 
 .include ../spice/pa_top.spice
 .include ../spice/xfmr.spice
@@ -31,8 +31,6 @@ xref_diode iref_gate iref_gate ref_sup ref_sup sky130_fd_pr__pfet_01v8 L=1 W=100
 xref_out iref_src iref_gate ref_sup ref_sup sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=15 as=15 pd=110 ps=110
 viref iref_src iref 0
 
-* PA AND LOAD
-xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 trim1 trim0
-+ iref vddpa vddd 0 pa_top
+* LOAD
 xout drn_p drn_n vddpa sec 0 xfmr
 rload sec 0 50

@@ -1,12 +1,12 @@
 * Tank trim: 3-step successive approximation at the top entry, inside the bench's
-* own transient. The bench sets tstop (its end time) before this block and adds its
-* own stops. Each step applies a code, waits 4 ns and takes the phase error of the
+* own transient. The bench sets tstop (its end time) and gate_p, gate_n (the top
+* segment's switch drives) before this block and adds its own stops. Each step applies a code, waits 4 ns and takes the phase error of the
 * drains against the switch drive over 9 drive periods. A positive error means the
 * tank sits above f0, so the bit is kept.
 
 .control
 set num_threads=1
-save v(vddd) v(drn_p) v(drn_n) v(sec) v(rfin_p) v(rfin_n) v(xpa.gp5) v(xpa.gn5) i(vddpa) i(vddd) i(viref)
+save v(vddd) v(drn_p) v(drn_n) v(sec) v(rfin_p) v(rfin_n) v($gate_p) v($gate_n) i(vddpa) i(vddd) i(viref)
 let fdrive = 900e6
 let trim_code = 0
 let trim_bit = 4
@@ -21,8 +21,8 @@ while trim_bit >= 1
   let phase_arg = 2*pi*fdrive*time
   let drain_re = (v(drn_p) - v(drn_n))*cos(phase_arg)
   let drain_im = (v(drn_p) - v(drn_n))*sin(phase_arg)
-  let gate_re = (v(xpa.gp5) - v(xpa.gn5))*cos(phase_arg)
-  let gate_im = (v(xpa.gp5) - v(xpa.gn5))*sin(phase_arg)
+  let gate_re = (v($gate_p) - v($gate_n))*cos(phase_arg)
+  let gate_im = (v($gate_p) - v($gate_n))*sin(phase_arg)
   let trim_stop = trim_start + 10n
   meas tran trim_dre integ drain_re from=$&trim_start to=$&trim_stop
   meas tran trim_dim integ drain_im from=$&trim_start to=$&trim_stop

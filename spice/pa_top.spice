@@ -1,4 +1,33 @@
-* beckonlock PA: decoder, driver, core and bias
+* Driver, core and bias with their wire loads. Block runs drive A and T directly.
+.subckt pa_analog RFIN_P RFIN_N DRN_P DRN_N A5 A4 A3 A2 A1 A0 T3 T2 T1 T0 EN TRIM2 TRIM1 TRIM0 IREF
++ VDDPA VDDD VSS
+
+xdrv RFIN_P RFIN_N EN A5 A4 A3 A2 A1 A0 GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0
++ VDDD VSS drv
+xcore DRN_P DRN_N GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0 T3 T2 T1 T0
++ TRIM2 TRIM1 TRIM0 VCASC VTAIL VOSCG VDDPA VDDD VSS pa_core
+xbias IREF EN VCASC VTAIL VOSCG VDDD VSS bias
+
+* ESTIMATED WIRE LOADS
+* About 2 fF a switch unit on each gate net, plus the run from the driver.
+cw_gp5 GP5 VSS 74f
+cw_gp4 GP4 VSS 42f
+cw_gp3 GP3 VSS 26f
+cw_gp2 GP2 VSS 18f
+cw_gp1 GP1 VSS 14f
+cw_gp0 GP0 VSS 12f
+cw_gn5 GN5 VSS 74f
+cw_gn4 GN4 VSS 42f
+cw_gn3 GN3 VSS 26f
+cw_gn2 GN2 VSS 18f
+cw_gn1 GN1 VSS 14f
+cw_gn0 GN0 VSS 12f
+cw_drn_p DRN_P VSS 100f
+cw_drn_n DRN_N VSS 100f
+cw_vcasc VCASC VSS 60f
+cw_vtail VTAIL VSS 20f
+cw_voscg VOSCG VSS 20f
+.ends pa_analog
 
 .subckt pa_top RFIN_P RFIN_N DRN_P DRN_N REQ5 REQ4 REQ3 REQ2 REQ1 REQ0 CLK RST_N EN
 + TRIM2 TRIM1 TRIM0 IREF VDDPA VDDD VSS
@@ -28,30 +57,7 @@ xbuf_t2 bridge_t2 VSS VSS VDDD VDDD T2 sky130_fd_sc_hd__buf_2
 xbuf_t1 bridge_t1 VSS VSS VDDD VDDD T1 sky130_fd_sc_hd__buf_2
 xbuf_t0 bridge_t0 VSS VSS VDDD VDDD T0 sky130_fd_sc_hd__buf_2
 
-* BLOCKS
-xdrv RFIN_P RFIN_N EN A5 A4 A3 A2 A1 A0 GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0
-+ VDDD VSS drv
-xcore DRN_P DRN_N GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0 T3 T2 T1 T0
-+ TRIM2 TRIM1 TRIM0 VCASC VTAIL VOSCG VDDPA VDDD VSS pa_core
-xbias IREF EN VCASC VTAIL VOSCG VDDD VSS bias
-
-* ESTIMATED WIRE LOADS
-* About 2 fF a switch unit on each gate net, plus the run from the driver.
-cw_gp5 GP5 VSS 74f
-cw_gp4 GP4 VSS 42f
-cw_gp3 GP3 VSS 26f
-cw_gp2 GP2 VSS 18f
-cw_gp1 GP1 VSS 14f
-cw_gp0 GP0 VSS 12f
-cw_gn5 GN5 VSS 74f
-cw_gn4 GN4 VSS 42f
-cw_gn3 GN3 VSS 26f
-cw_gn2 GN2 VSS 18f
-cw_gn1 GN1 VSS 14f
-cw_gn0 GN0 VSS 12f
-cw_drn_p DRN_P VSS 100f
-cw_drn_n DRN_N VSS 100f
-cw_vcasc VCASC VSS 60f
-cw_vtail VTAIL VSS 20f
-cw_voscg VOSCG VSS 20f
+* ANALOG PART
+xanalog RFIN_P RFIN_N DRN_P DRN_N A5 A4 A3 A2 A1 A0 T3 T2 T1 T0 EN TRIM2 TRIM1 TRIM0 IREF
++ VDDPA VDDD VSS pa_analog
 .ends pa_top

@@ -136,18 +136,18 @@ C {lab_pin.sym} 1020 720 0 0 {name=l82 lab=VTAIL}
 C {lab_pin.sym} 1020 780 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1020 750 0 0 {name=l84 lab=VSS}
 T {clamp} 940 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 750 0 0 {name=MCASP L=0.15 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 750 0 0 {name=MCASP L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1380 750 0 0 {name=l85 lab=ENB}
 C {lab_pin.sym} 1420 780 0 0 {name=l86 lab=VCASC}
 C {lab_pin.sym} 1420 720 0 0 {name=l87 lab=VDDD}
 C {lab_pin.sym} 1420 750 0 0 {name=l88 lab=VDDD}
-T {fast start, VCASC follows VDDD} 1340 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 750 0 0 {name=MCASCL L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {fast start; thick, because VCASC rides above VDDD with the drains} 1340 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 750 0 0 {name=MCASCL L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 750 0 0 {name=l89 lab=ENB}
 C {lab_pin.sym} 1820 720 0 0 {name=l90 lab=VCASC}
 C {lab_pin.sym} 1820 780 0 0 {name=l91 lab=VSS}
 C {lab_pin.sym} 1820 750 0 0 {name=l92 lab=VSS}
-T {clamp} 1740 800 0 0 0.2 0.2 {}
+T {clamp, thick like the switch above} 1740 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 750 0 0 {name=CCAS1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 720 0 0 {name=l93 lab=VCASC}
 C {lab_pin.sym} 2200 780 0 0 {name=l94 lab=VSS}
@@ -155,7 +155,11 @@ T {bypass, 10x the cascodes' Cgd} 2140 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1000 0 0 {name=CCAS2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {lab_pin.sym} 200 970 0 0 {name=l95 lab=VCASC}
 C {lab_pin.sym} 200 1030 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=COSC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
-C {lab_pin.sym} 600 970 0 0 {name=l97 lab=VOSCG}
-C {lab_pin.sym} 600 1030 0 0 {name=l98 lab=VSS}
-T {small, so VOSCG starts in time} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CNOSC model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 970 0 0 {name=l97 lab=NOSCP}
+C {lab_pin.sym} 600 1030 0 0 {name=l98 lab=VDDD}
+T {holds the mirror gate to VDDD against the kick when EN rises} 540 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=COSC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 970 0 0 {name=l99 lab=VOSCG}
+C {lab_pin.sym} 1000 1030 0 0 {name=l100 lab=VSS}
+T {small, so VOSCG starts in time} 940 1050 0 0 0.2 0.2 {}

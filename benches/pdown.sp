@@ -1,0 +1,37 @@
+beckonlock power-down current: all supplies and the reference pin, drive and clock running
+.include fixture.spice
+
+xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 trim1 trim0
++ iref vddpa vddd 0 pa_top
+
+* CONTROLS
+* EN low from the operating point with the top entry requested. No trim runs, because
+* the tank is idle; the trim pins sit at the middle code.
+vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
+rrst rst_src rst_n 100
+ven en_src 0 0
+ren en_src en 100
+vreq5 req5 0 {vdd}
+vreq4 req4 0 {vdd}
+vreq3 req3 0 {vdd}
+vreq2 req2 0 {vdd}
+vreq1 req1 0 {vdd}
+vreq0 req0 0 {vdd}
+vtrim2 trim2_src 0 {vdd}
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
+.control
+save i(vddpa) i(vddd) i(viref)
+tran 5p 60n 0 5p
+* Mean over 20 ns after the state is known, whole clock periods
+meas tran pd_ipa avg i(vddpa) from=40n to=60n
+meas tran pd_idd avg i(vddd) from=40n to=60n
+meas tran pd_iref avg i(viref) from=40n to=60n
+let i_pd_ua = 1e6*(pd_iref - pd_ipa - pd_idd)
+print i_pd_ua
+.endc
+.end

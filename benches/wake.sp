@@ -1,0 +1,48 @@
+beckonlock wake: enable to output within 1 dB and 5 degrees, at the top, a middle and the lowest entry
+.include fixture.spice
+
+xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 trim1 trim0
++ iref vddpa vddd 0 pa_top
+
+* CONTROLS
+* After the trim, EN falls for 40 ns three times with the reference still on, and
+* rises at 92, 302 and 512 ns with the request at entries 63, 31 and 0. The request
+* changes while EN is low. Edges of EN fall between decoder clock edges.
+vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
+rrst rst_src rst_n 100
+ven en_src 0 pwl(0 {vdd} 52n {vdd} 52.1n 0 92n 0 92.1n {vdd}
++ 262n {vdd} 262.1n 0 302n 0 302.1n {vdd} 472n {vdd} 472.1n 0 512n 0 512.1n {vdd})
+ren en_src en 100
+vreq5 req5_src 0 pwl(0 {vdd} 280n {vdd} 280.1n 0)
+vreq4 req4_src 0 pwl(0 {vdd} 490n {vdd} 490.1n 0)
+vreq3 req3_src 0 pwl(0 {vdd} 490n {vdd} 490.1n 0)
+vreq2 req2_src 0 pwl(0 {vdd} 490n {vdd} 490.1n 0)
+vreq1 req1_src 0 pwl(0 {vdd} 490n {vdd} 490.1n 0)
+vreq0 req0_src 0 pwl(0 {vdd} 490n {vdd} 490.1n 0)
+rreq5 req5_src req5 100
+rreq4 req4_src req4 100
+rreq3 req3_src req3 100
+rreq2 req2_src req2 100
+rreq1 req1_src req1 100
+rreq0 req0_src req0 100
+vtrim2 trim2_src 0 {vdd}
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
+.control
+set tstop = 682n
+set gate_p = xpa.xanalog.gp5
+set gate_n = xpa.xanalog.gn5
+save v(en) v(req5) v(req4) v(req0)
+.endc
+.include trim_search.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(sec) v(rfin_p) v(rfin_n) v(en) v(req5) v(req4) v(req0)
+.endc
+.end

@@ -1,0 +1,96 @@
+Design review findings
+======================
+
+The plan was reviewed against the specification before design work, and a second
+reading of the plan added R1 and R2. Each finding is listed with its failing case, its
+severity, the fix that went in and the test or run that covers it. Where a part is not
+built yet, the finding stands on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With 50 ohm straight on the secondary, k 0.8 and Q 8 and 12 pass at most 66.7 % of the
+       drain power, so the first budget gave 13.7 dBm at tt, under the 14 dBm of pout_typ.
+     - high
+     - A kit MIM resonates the secondary (3.4 pF, set below resonance to leave tank room,
+       75.0 % passive), 250 ohm across the drains, 5.8 ohm a side at the top code.
+     - ``tests/test_xfmr.py`` (passive efficiency and drain-side resistance against hand
+       figures); ``top`` at every corner.
+   * - F2
+     - The envelope model summed bits fitted at small swing and added the oscillator current
+       outside the drain clamp, so it could not match the transistors within 0.5 dB.
+     - high
+     - Saturating unit I-V, one drain clamp, fit around the table's codes, soft limiter.
+     - Not built yet: the model and its bench are pending.
+   * - F3
+     - A tail mirrored from a fixed reference keeps its current over corners while the
+       array's falls to 0.64 of tt at ss_hot, so K and the table's order break away from tt.
+     - high
+     - VTAIL comes from a replica switch unit in ``bias`` (tail 0.60 of tt at ss_hot and 1.25
+       at ff_hot in the block run). ``make table`` keeps K >= 1 and the order at every corner
+       it is given.
+     - ``steps`` (entries around every tail change) at every corner. The table was built from
+       tt block runs only, and k_table waits for the model bench.
+   * - F4
+     - A series MIM pair's midpoint follows the drains' even mode, so a grounded midpoint
+       puts 5.1 V on each half at 1.98 V, and an off trim switch sees about 5 V.
+     - high
+     - Fixed capacitor's midpoint held at VDDPA through a resistor. Each trim unit has two
+       MIMs in series on each side of a g5v0d10v5 switch.
+     - ``stress`` at ff_hot, with TRIM at the searched code, 000 and 111.
+   * - F5
+     - The decoder under d_cosim draws no current, while 10 to 16 clocked flops would draw
+       28 to 45 uA at ff in power-down.
+     - high
+     - The decoder's clock is gated by en through the kit's clock-gate cell, and its outputs
+       clear with en.
+     - The synthesised decoder is not in ``drive`` and ``pdown`` yet: pending.
+   * - F6
+     - Gating only the first stage makes the keepers fight; a stopped drive with EN high
+       leaves one side's switches on across half the primary.
+     - medium
+     - The first stage parks the chain complementary, EN reaches every per-segment AND, the
+       decoder clears with en. A running drive with EN high is a stated condition of use.
+     - ``pdown`` at ff_hot from the operating point; ``stress`` with EN falling at three
+       drive phases.
+   * - F7
+     - Thin devices are rated at the ff_hot supply, so an ordinary Miller overshoot fails.
+     - medium
+     - Thin devices are judged on a 50 ps moving average, thin and thick margins apart.
+     - ``tests/test_measure.py`` (a 30 ps and a sustained overshoot); ``stress`` at ff_hot.
+   * - F8
+     - Fresh runs for every code and trim step put CI over its CPU budget.
+     - medium
+     - Trim and code sweeps step inside one transient per process (``stop`` and ``alter``).
+     - The CPU time of each bench, in the README.
+   * - F9
+     - The range relation treated the lowest entry as a conductance.
+     - medium
+     - The lowest entry is one unit as a current source, so the range comes from the array.
+     - ``steps`` range_db at every corner.
+   * - F10
+     - 1.5 % trim steps did not span the MIM spread.
+     - low
+     - 1.8 % of f0 a step (measured 16 MHz a step at tt, +7.1 and -5.5 % about 100).
+     - ``top`` prints the searched code at every corner.
+   * - R1
+     - Wake measured at the top entry only, which is voltage-limited and hides a slow
+       cascode bias; the lowest entry is a current source and would be 4 dB low.
+     - medium
+     - ``wake`` enables at entries 63, 31 and 0 and reports the longest time.
+     - ``wake`` at every corner.
+   * - R2
+     - A bench that switches IREF with EN hides the reference's current in power-down and
+       the start from an overdriven mirror.
+     - medium
+     - IREF stays on in every bench, from a PMOS mirror with real compliance whose current
+       is counted. The bias opens its diode link in power-down, so the pin draws nothing and
+       rises to the supply, and each wake starts from there.
+     - ``pdown`` (the pin's current is in i_pd_ua) and ``wake``.

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Figures of the wake bench: the time to lock after each rise of EN, and the longest (t_lock_ns)."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+OBSERVED = 170e-9  # after each rise of EN; the last 10 periods give the settled value
+ENTRIES = {(True, True, True): "top", (False, True, True): "mid", (False, False, False): "low"}  # REQ5, REQ4, REQ0
+
+
+def rises(time, value, threshold):
+    above = value > threshold
+    return [float(np.interp(threshold, value[index - 1:index + 1], time[index - 1:index + 1]))
+            for index in np.flatnonzero(above[1:] & ~above[:-1]) + 1]
+
+
+def wake_figures(waves, supply):
+    """{label: lock time} for each rise of EN, labelled by the entry requested then, and the longest."""
+    time = measure.column(waves, "time")
+    output = measure.column(waves, "v(sec)")
+    drive = measure.column(waves, "v(rfin_p)") - measure.column(waves, "v(rfin_n)")
+    enable_rises = rises(time, measure.column(waves, "v(en)"), supply / 2)
+    if len(enable_rises) != len(ENTRIES):
+        raise measure.MeasureError(f"expected {len(ENTRIES)} rises of EN, found {len(enable_rises)}")
+    found = {}
+    for enable in enable_rises:
+        bits = tuple(float(np.interp(enable, time, measure.column(waves, name))) > supply / 2 for name in ("v(req5)", "v(req4)", "v(req0)"))
+        if bits not in ENTRIES or ENTRIES[bits] in found:
+            raise measure.MeasureError(f"the request at {enable * 1e9:.1f} ns is not one of the three entries, or came twice")
+        window = (time >= enable - 1e-9) & (time <= enable + OBSERVED + 1e-9)
+        found[ENTRIES[bits]] = measure.wake_time(time[window], output[window], drive[window], enable)
+    return found, max(found.values())
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    found, longest = wake_figures(measure.read_wrdata(folder / "wake.dat"), float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    for label, lock in found.items():
+        print(f"t_lock_{label}_ns = {lock * 1e9:.3f}")
+    print(f"t_lock_ns = {longest * 1e9:.3f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        sys.exit(f"wake: {error}")

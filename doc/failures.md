@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix that went in.
+
+## Core and transformer
+
+- **Primary loss resistors dropped the supply.** A series wL/Q resistor in each primary half dropped 0.25 to 0.3 V of the supply at 35 mA (about 10 mW). A winding's DC resistance is far lower than its RF loss, so each loss resistor is now bypassed by 16 nH for DC, with Q still 8 at 900 MHz.
+- **Exactly resonated secondary left no room for the array.** The tank could then take only 0.64 pF across the drains, less than the array's own drain capacitance, and the leakage inductance resonated with it near 2.3 f0, which flattened the half sines (14.6 dBm at 54 %). The secondary MIM is now 3.4 pF, below resonance, which gives 1.14 pF of tank at a cost of 2.5 points of passive efficiency (75.0 % against 77.5 %).
+- **Too little feed inductance held the drains' common mode.** With 1 nH at the centre tap the drains could not swing as half sines and efficiency fell to 47 %. A 15 nH feed (the choke, with its decoupling at VDDPA) restored 55 %.
+- **Trim switches too small.** Switches of 5 to 20 um had an on-resistance close to the MIM pair's reactance, the switch nodes pumped to about 1.2 V and the switches never turned on, so the trim spanned 4.4 % of f0. Switches of 57, 112 and 225 um now span 12.6 %.
+- **Tail node undershoot.** The tail node dipped to -25 mV when both oscillator gates fell, which put 2.00 V (50 ps average) on a tail switch at ff_hot. A 15 x 15 um MIM on the tail node holds the dip to -4.5 mV.
+- **Off trim node at ff_hot.** An off trim node followed about 0.84 of its drain plus junction pumping, so |Vgs| of its switch reached 4.97 V at TRIM = 000. The larger trim switch adds node capacitance, and the worst |Vgs| is now 4.56 V.
+
+## Driver
+
+- **Models wrong with narrow fingers.** The continuous sky130 models pick the bin on total W but scale on W/nf. An nfet W=6 nf=3 at L=0.15 aborted with a negative mobility, and a pfet W=7 nf=4 gave one eighth of the right current with no warning. Devices under 7.5 um now have one finger, and each (model, W, nf) of the driver was compared with single-finger devices at tt, ss and ff (within 10 %).
+- **Power-down current of 16 uA at ff_hot.** A pfet_01v8 at L=0.15 leaks 57 nA/um at ff and 85 C, and about 280 um of pull-ups sit off with full voltage across them in power-down. Every pfet is now L=0.18 and 1.3 times wider, which brings the driver to 0.13 uA and raises top-code power from 5.99 to 6.78 mW.
+- **Overlap too large and uneven.** The first cut overlapped by 50 ps and the two sides' duty cycles differed (55.6 % against 51 %), because the NAND and NOR first stages skew in opposite directions and the keepers align only the crossings. Each first stage now has equal rise and fall delay, and the intended skew sits in the chain's pull-up, the segment NAND and the final stage.
+
+## Bias
+
+- **Reference pin out of compliance at ss_cold.** A series NMOS between the IREF pin and the mirror diode dropped about 0.8 V at ss and -40 C, which left the pin at 1.54 V and the bench's PMOS source in triode (25 uA instead of 100 uA). The pin is now the diode's drain, and power-down opens the diode's gate link (a transmission gate that carries no DC) while a clamp grounds the gate, so the pin sits one Vgs above ground and draws nothing in power-down.
+- **VOSCG too slow to wake.** With 50 uA into a 0.8 pF bypass, VOSCG took 98 ns at tt and 234 ns at ss_cold to settle. The mirror is now 1:1 at 100 uA into a 0.2 pF bypass, and VOSCG settles in 24 to 30 ns at every corner.
+- **Replica unit in triode.** A narrow PMOS diode (12 um) held the replica's drain at 0.5 V, so the replica did not run as the array's units do. A 40 um diode keeps the drain near 1 V.
