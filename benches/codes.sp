@@ -31,12 +31,6 @@ rt1 t1_src t1 100
 rt0 t0_src t0 100
 ven en_src 0 {vdd}
 ren en_src en 100
-vtrim2 trim2_src 0 {vdd}
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
 
 .control
 set tstop = 693n

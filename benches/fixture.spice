@@ -31,6 +31,18 @@ xref_diode iref_gate iref_gate ref_sup ref_sup sky130_fd_pr__pfet_01v8 L=1 W=100
 xref_out iref_src iref_gate ref_sup ref_sup sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=15 as=15 pd=110 ps=110
 viref iref_src iref 0
 
+* DECODER RESET AND TRIM
+* Reset is released before the first clock edge. The trim pins start at the middle
+* code (100); the trim search alters vtrim2..vtrim0.
+vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
+rrst rst_src rst_n 100
+vtrim2 trim2_src 0 {vdd}
+vtrim1 trim1_src 0 0
+vtrim0 trim0_src 0 0
+rtrim2 trim2_src trim2 1k
+rtrim1 trim1_src trim1 1k
+rtrim0 trim0_src trim0 1k
+
 * LOAD
 xout drn_p drn_n vddpa sec 0 xfmr
 rload sec 0 50

@@ -7,8 +7,6 @@ xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 t
 * CONTROLS
 * EN low from the operating point with the top entry requested. No trim runs, because
 * the tank is idle; the trim pins sit at the middle code.
-vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
-rrst rst_src rst_n 100
 ven en_src 0 0
 ren en_src en 100
 vreq5 req5 0 {vdd}
@@ -17,12 +15,6 @@ vreq3 req3 0 {vdd}
 vreq2 req2 0 {vdd}
 vreq1 req1 0 {vdd}
 vreq0 req0 0 {vdd}
-vtrim2 trim2_src 0 {vdd}
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
 
 .control
 save i(vddpa) i(vddd) i(viref)

@@ -8,16 +8,8 @@ xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 t
 * CONTROLS
 * The entries step down from the top after the trim, one every steps_slot; the
 * decoder loads each at the next clock edge.
-vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
-rrst rst_src rst_n 100
 ven en_src 0 {vdd}
 ren en_src en 100
-vtrim2 trim2_src 0 {vdd}
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
 
 .control
 set gate_p = xpa.xanalog.gp5

@@ -9,8 +9,6 @@ xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 t
 * After the trim at the top entry: entries 31, 0 and 63 for 20 ns each, then EN falls
 * at 112.00, 152.37 and 192.74 ns (a third of a drive period apart) and rises 10 ns
 * later, then the trim is forced to 000 at 232 ns and 111 at 252 ns.
-vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
-rrst rst_src rst_n 100
 ven en_src 0 pwl(0 {vdd} 112n {vdd} 112.1n 0 122n 0 122.1n {vdd} 152.37n {vdd} 152.47n 0
 + 162.37n 0 162.47n {vdd} 192.74n {vdd} 192.84n 0 202.74n 0 202.84n {vdd})
 ren en_src en 100
@@ -26,12 +24,6 @@ rreq3 req3_src req3 100
 rreq2 req2_src req2 100
 rreq1 req1_src req1 100
 rreq0 req0_src req0 100
-vtrim2 trim2_src 0 {vdd}
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
 
 .control
 set tstop = 272n

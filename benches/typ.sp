@@ -9,8 +9,6 @@ xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 t
 * CONTROLS
 * The request counts up from entry 0 after the trim, one entry a slot, a nanosecond
 * before each decoder clock edge; it stays at 63 during the trim.
-vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
-rrst rst_src rst_n 100
 ven en_src 0 {vdd}
 ren en_src en 100
 vreq5 req5_src 0 pulse({vdd} 0 {counter_start} 100p 100p {32*slot-100p} {64*slot})
@@ -25,12 +23,6 @@ rreq3 req3_src req3 100
 rreq2 req2_src req2 100
 rreq1 req1_src req1 100
 rreq0 req0_src req0 100
-vtrim2 trim2_src 0 {vdd}
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
 
 .control
 set tstop = 1336n

@@ -8,8 +8,6 @@ xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 t
 * After the trim, EN falls for 40 ns three times with the reference still on, and
 * rises at 92, 302 and 512 ns with the request at entries 63, 31 and 0. The request
 * changes while EN is low. Edges of EN fall between decoder clock edges.
-vrst rst_src 0 pwl(0 0 2n 0 2.1n {vdd})
-rrst rst_src rst_n 100
 ven en_src 0 pwl(0 {vdd} 52n {vdd} 52.1n 0 92n 0 92.1n {vdd}
 + 262n {vdd} 262.1n 0 302n 0 302.1n {vdd} 472n {vdd} 472.1n 0 512n 0 512.1n {vdd})
 ren en_src en 100
@@ -25,12 +23,6 @@ rreq3 req3_src req3 100
 rreq2 req2_src req2 100
 rreq1 req1_src req1 100
 rreq0 req0_src req0 100
-vtrim2 trim2_src 0 {vdd}
-vtrim1 trim1_src 0 0
-vtrim0 trim0_src 0 0
-rtrim2 trim2_src trim2 1k
-rtrim1 trim1_src trim1 1k
-rtrim0 trim0_src trim0 1k
 
 .control
 set tstop = 682n

@@ -22,3 +22,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Reference pin out of compliance at ss_cold.** A series NMOS between the IREF pin and the mirror diode dropped about 0.8 V at ss and -40 C, which left the pin at 1.54 V and the bench's PMOS source in triode (25 uA instead of 100 uA). The pin is now the diode's drain, and power-down opens the diode's gate link (a transmission gate that carries no DC) while a clamp grounds the gate, so the pin sits one Vgs above ground and draws nothing in power-down.
 - **VOSCG too slow to wake.** With 50 uA into a 0.8 pF bypass, VOSCG took 98 ns at tt and 234 ns at ss_cold to settle. The mirror is now 1:1 at 100 uA into a 0.2 pF bypass, and VOSCG settles in 24 to 30 ns at every corner.
 - **Replica unit in triode.** A narrow PMOS diode (12 um) held the replica's drain at 0.5 V, so the replica did not run as the array's units do. A 40 um diode keeps the drain near 1 V.
+
+## Whole PA at ff_hot (stress)
+
+- **VCASC rides above VDDD.** The cascode gates couple to the drains' even mode, so VCASC swings 0.1 to 0.2 V above VDDD in operation and up to 2.38 V when EN falls. The thin pass switch and clamp on VCASC saw 2.38 V. Both are now g5v0d10v5 devices.
+- **Floating stack nodes in the driver.** With a stack's enable device off, the middle node floated and the running input coupled it to -0.28 V or 2.3 V, so the thin device above saw up to 2.26 V. The enable devices now sit next to the outputs with the running inputs at the rail end, and each middle node is held at its rail while the stack is disabled. A first version held the node while the input device could still be on, which would have fought the input and drawn current; reading the waveforms showed it before it went further.
+- **Driver regenerated without its size table.** One regeneration of the driver's schematic ran its generator without the tuned size table, which shifted the overlap and the drive phase by 10 degrees. The tuned table was restored and every later run used it.
+- **Still open:** the first stage's middle node and the enable nets still overshoot by up to 0.115 V (50 ps average) when EN switches while the drive runs. The record is in `runs/stress_attempts.md`.
