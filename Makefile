@@ -3,7 +3,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := drv pa_core bias
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: netlist
+.PHONY: netlist schematics
+
+# The schematics are written by their generators, which hold the sizes and their reasons
+schematics:
+	for block in $(BLOCKS); do python3 xschem/generate/$$block.py xschem/$$block.sch; done
 
 netlist: $(NETLISTS)
 
@@ -45,7 +49,7 @@ table: netlist
 
 # Every table entry at typical, about 25 minutes; the result goes to runs/
 typ: all
-	$(SIM) typ --corner tt > runs/typ_tt.log
+	$(SIM) typ --corner tt > build/typ_tt.sim.txt
 	cp build/signoff/beckonlock.sim.typ/spec/typ/tt/post.log runs/typ_tt.txt
 	cat runs/typ_tt.txt
 
