@@ -4,7 +4,9 @@ Design review findings
 The plan was reviewed against the specification before design work, and a second
 reading of the plan added R1 and R2. Each finding is listed with its failing case, its
 severity, the fix that went in and the test or run that covers it. Where a part is not
-built yet, the finding stands on the pending list (``signoff/pending``).
+built yet, the finding stands on the pending list (``signoff/pending``). Figures are from the
+schematic: those of the committed benches from one ``signoff run``, the others from block
+testbenches run during design.
 
 .. list-table::
    :header-rows: 1

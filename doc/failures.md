@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in.
+Each entry is a failure met while designing, with its cause and the fix that went in. All figures are from the schematic. Those under core, driver and bias come from block testbenches with ideal stand-ins for the neighbouring blocks, run during design and not kept in the repository; those under the whole PA come from the `stress` bench at ff_hot.
 
 ## Core and transformer
 
