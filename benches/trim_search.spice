@@ -1,8 +1,9 @@
 * Tank trim: 3-step successive approximation at the top entry, inside the bench's
 * own transient. The bench sets tstop (its end time) and gate_p, gate_n (the top
-* segment's switch drives) before this block and adds its own stops. Each step applies a code, waits 4 ns and takes the phase error of the
-* drains against the switch drive over 9 drive periods. A positive error means the
-* tank sits above f0, so the bit is kept.
+* segment's switch drives) before this block and adds its own stops. Each step
+* applies a code, waits 4 ns and takes the phase error of the drains against the
+* switch drive over 9 drive periods. A positive error means the tank sits above f0,
+* so the bit is kept.
 
 .control
 set num_threads=1

@@ -44,6 +44,11 @@ def column(waves, name):
         raise MeasureError(f"no vector {name} in the waveform file") from None
 
 
+def output_and_drive(waves):
+    """The load voltage and the differential drive of a PA bench's waveform file."""
+    return column(waves, "v(sec)"), column(waves, "v(rfin_p)") - column(waves, "v(rfin_n)")
+
+
 # PHASORS
 
 def phasor(time, value, start, stop, frequency=F0):

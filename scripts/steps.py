@@ -17,8 +17,7 @@ def main():
     entries, slot, start = measure.read_entries(pathlib.Path(__file__).resolve().parent.parent / "benches/steps_entries.spice")
     waves = measure.read_wrdata(folder / "steps.dat")
     time = measure.column(waves, "time")
-    output = measure.column(waves, "v(sec)")
-    drive = measure.column(waves, "v(rfin_p)") - measure.column(waves, "v(rfin_n)")
+    output, drive = measure.output_and_drive(waves)
     figures = {}
     for index, entry in enumerate(entries):
         figures[entry] = measure.entry_figures(time, output, drive, start + index * slot + SETTLE, periods=PERIODS)

@@ -18,8 +18,7 @@ def main():
     supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     waves = measure.read_wrdata(folder / "typ.dat")
     time = measure.column(waves, "time")
-    output = measure.column(waves, "v(sec)")
-    drive = measure.column(waves, "v(rfin_p)") - measure.column(waves, "v(rfin_n)")
+    output, drive = measure.output_and_drive(waves)
     current = -measure.column(waves, "i(vddpa)")
     print("entry  pout_dbm  de_pct  phase_deg  drift_deg")
     for entry in range(64):

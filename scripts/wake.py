@@ -23,8 +23,7 @@ def rises(time, value, threshold):
 def wake_figures(waves, supply):
     """{label: lock time} for each rise of EN, labelled by the entry requested then, and the longest."""
     time = measure.column(waves, "time")
-    output = measure.column(waves, "v(sec)")
-    drive = measure.column(waves, "v(rfin_p)") - measure.column(waves, "v(rfin_n)")
+    output, drive = measure.output_and_drive(waves)
     enable_rises = rises(time, measure.column(waves, "v(en)"), supply / 2)
     if len(enable_rises) != len(ENTRIES):
         raise measure.MeasureError(f"expected {len(ENTRIES)} rises of EN, found {len(enable_rises)}")
