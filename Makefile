@@ -3,11 +3,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := drv pa_core bias
 NETLISTS := $(BLOCKS:%=build/xschem/%.spice)
 
-.PHONY: netlist schematics
-
-# The schematics are written by their generators, which hold the sizes and their reasons
-schematics:
-	for block in $(BLOCKS); do python3 xschem/generate/$$block.py xschem/$$block.sch; done
+.PHONY: netlist
 
 netlist: $(NETLISTS)
 

@@ -79,8 +79,8 @@ make typ     # all 64 entries at tt: output power, drain efficiency and phase (a
 make test    # netlists, decoder, pytest, then signoff run on signoff/beckonlock.toml
 ```
 
-The schematics in `xschem/` are written by `xschem/generate/*.py` (`make schematics`), which
-hold each device's size and the reason for it; a test checks that the two agree.
+The schematics in `xschem/` are the sources of the three leaf blocks, with the reason for
+each size written beside its device.
 `make table` reruns the block runs and writes `rtl/amp_table.svh` and the steps bench's
 entries (`CORNERS="tt ss_cold ss_hot ff_hot"` takes all four corners), and `make wake` prints
 the time to lock.
