@@ -87,40 +87,52 @@ def entry_figures(time, output, drive, start, frequency=F0, periods=10):
             "drift_deg": abs(wrap_degrees(second - first))}
 
 
-def steps_figures(figures, drift_limit=5.0):
-    """range_db and bad_entries from {entry: entry_figures}. An entry is bad if it drifts more than
-    drift_limit degrees (not locked) or is not above the next lower entry, where that was measured."""
-    if 0 not in figures or 63 not in figures:
-        raise MeasureError("the steps need the top (63) and lowest (0) entries")
+def bad_entries(figures, drift_limit=5.0):
+    """Entries of {entry: entry_figures} that drift more than drift_limit degrees (not locked), or that are
+    not above the next lower entry where that was measured."""
     bad = []
     for entry, values in sorted(figures.items()):
         unlocked = values["drift_deg"] > drift_limit
         lower = figures.get(entry - 1)
         if unlocked or lower is not None and not values["pout_dbm"] > lower["pout_dbm"]:
             bad.append(entry)
+    return bad
+
+
+def steps_figures(figures, drift_limit=5.0):
+    """range_db and bad_entries from {entry: entry_figures}."""
+    if 0 not in figures or 63 not in figures:
+        raise MeasureError("the steps need the top (63) and lowest (0) entries")
+    bad = bad_entries(figures, drift_limit)
     return {"range_db": figures[63]["pout_dbm"] - figures[0]["pout_dbm"], "bad_entries": len(bad), "bad": bad}
 
 
 def read_entries(path):
-    """The entry list that scripts/make_table.py wrote into the steps bench's include, with its timing."""
-    text = pathlib.Path(path).read_text()
-    found = re.search(r"(?m)^\* entries: ([\d ]+)$", text)
-    timing = re.search(r"steps_slot=([\d.]+)n steps_start=([\d.]+)n", text)
-    if not found or not timing:
-        raise MeasureError(f"{path} names no entries or no slot timing")
-    return [int(word) for word in found[1].split()], float(timing[1]) * 1e-9, float(timing[2]) * 1e-9
+    """The entry list that scripts/make_table.py wrote for the steps bench."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise MeasureError(f"{path} is missing")
+    found = re.findall(r"(?m)^\* entries: ([\d ]+)$", path.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"{path} names no entries, or names them twice")
+    entries = [int(word) for word in found[0].split()]
+    if entries != sorted(set(entries), reverse=True) or not all(0 <= entry < 64 for entry in entries):
+        raise MeasureError(f"{path}: the entries must fall from the top, each once, within 0 to 63")
+    return entries
 
 
-# WAKE
+# SETTLING
 
-def wake_time(time, output, drive, enable_time, frequency=F0, settled_periods=10, db_limit=1.0, degree_limit=5.0):
-    """Time from enable_time until the output stays within db_limit and degree_limit of its settled value,
-    judged period by period; the settled value is the mean over the last settled_periods periods."""
+def settling(time, output, drive, start, stop, frequency=F0, settled_periods=8, db_limit=1.0, degree_limit=5.0):
+    """Time from start until the output stays within db_limit and degree_limit of its settled value, judged
+    period by period against the drive. The settled value is the mean over the last settled_periods whole
+    periods before stop. A settled window that moves by more than half the limits fails, since the value
+    that it gives would then not be known well enough to judge against."""
     period = 1 / frequency
-    count = int((time[-1] - enable_time) / period)
+    count = int(round((stop - start) / period, 6))
     if count < 2 * settled_periods:
-        raise MeasureError("the run ends too soon after enable to judge settling")
-    starts = enable_time + period * np.arange(count)
+        raise MeasureError(f"{(stop - start) * 1e9:.1f} ns from {start * 1e9:.1f} ns is too short to judge settling")
+    starts = stop - period * np.arange(count, 0, -1)
     outputs = np.array([phasor(time, output, begin, begin + period, frequency) for begin in starts])
     drives = np.array([phasor(time, drive, begin, begin + period, frequency) for begin in starts])
     ratio = outputs / drives
@@ -128,10 +140,19 @@ def wake_time(time, output, drive, enable_time, frequency=F0, settled_periods=10
     with np.errstate(divide="ignore"):
         level = 20 * np.log10(np.abs(ratio) / abs(final))
     angle = np.degrees(np.angle(ratio / final))
+    if np.any(np.abs(level[-settled_periods:]) > db_limit / 2) or np.any(np.abs(angle[-settled_periods:]) > degree_limit / 2):
+        raise MeasureError(f"the output is still moving in the settled window before {stop * 1e9:.1f} ns")
     outside = np.flatnonzero(~((np.abs(level) <= db_limit) & (np.abs(angle) <= degree_limit)))
-    if outside.size and outside[-1] >= count - settled_periods:
-        raise MeasureError("the output is still moving in the settled window")
-    return 0.0 if not outside.size else starts[outside[-1]] + period - enable_time
+    return 0.0 if not outside.size else starts[outside[-1]] + period - start
+
+
+# WAKE
+
+def wake_time(time, output, drive, enable_time, frequency=F0, settled_periods=8, db_limit=1.0, degree_limit=5.0):
+    """Time from enable_time until the output stays within db_limit and degree_limit of its value over the
+    run's last settled_periods whole periods."""
+    count = int((time[-1] - enable_time) * frequency)
+    return settling(time, output, drive, enable_time, enable_time + count / frequency, frequency, settled_periods, db_limit, degree_limit)
 
 
 # STRESS

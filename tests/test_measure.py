@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 import measure
+import steps
 
 F0 = measure.F0
 
@@ -71,6 +72,65 @@ def test_steps_counts_an_unlocked_entry():
 def test_steps_without_the_lowest_entry_fails():
     with pytest.raises(measure.MeasureError):
         measure.steps_figures({63: {"pout_dbm": 15.0, "drift_deg": 0.0}})
+
+
+def test_steps_parts_keep_each_order_pair_in_one_part():
+    entries = [63, 62, 54, 53] + list(range(46, -1, -1))
+    parts = steps.split(entries, size=17)
+    assert [part[0] for part in parts] == [63, 33, 16]
+    assert parts[0][-2:] == [34, 33] and parts[1][-2:] == [17, 16]
+    assert sorted({entry for part in parts for entry in part}, reverse=True) == entries
+    for part in parts:
+        for upper, lower in zip(part, part[1:]):
+            assert upper > lower
+
+
+def test_steps_slots_hold_the_window_after_the_settling():
+    loads, stop = steps.schedule([63, 62, 61])
+    for load, end, settle in zip(loads, loads[1:] + [stop], [steps.FIRST_SETTLE, steps.SETTLE, steps.SETTLE]):
+        assert (end - load) / steps.CLOCK == pytest.approx(round((end - load) / steps.CLOCK))
+        assert end - load >= steps.FACTOR * settle + steps.WINDOW_PERIODS / F0
+    assert loads[0] == steps.FIRST_LOAD
+
+
+def test_steps_judge_each_pair_in_its_own_part():
+    values = lambda pout: {"pout_dbm": pout, "drift_deg": 0.1}  # noqa: E731
+    upper = {63: values(15.0), 34: values(5.0), 33: values(4.0)}
+    lower = {33: values(4.2), 32: values(4.1), 0: values(-15.0)}
+    merged, range_db, bad = steps.judge([upper, lower])
+    assert range_db == pytest.approx(30.0) and bad == [] and merged[33]["pout_dbm"] == 4.0
+    lower[32] = values(4.3)
+    assert steps.judge([upper, lower])[2] == [33]
+
+
+def test_entry_list_reads_back_and_refuses_a_bad_one(tmp_path):
+    path = tmp_path / "steps_entries.spice"
+    path.write_text("* Generated\n* entries: 63 62 9 0\n")
+    assert measure.read_entries(path) == [63, 62, 9, 0]
+    for text in ("* entries: 63 9 62 0\n", "* entries: 63 64 0\n", "* nothing\n", "* entries: 63 0\n* entries: 63 0\n"):
+        path.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_entries(path)
+    with pytest.raises(measure.MeasureError):
+        measure.read_entries(tmp_path / "none.spice")
+
+
+def test_settling_of_a_known_step():
+    time = np.linspace(0, 40e-9, 20001)
+    load = 5e-9
+    envelope = np.where(time < load, 2.0, 1 + np.exp(-(time - load) / 1e-9))
+    found = measure.settling(time, envelope * np.cos(2 * math.pi * F0 * time), np.cos(2 * math.pi * F0 * time), load, 25e-9,
+                             db_limit=0.05, degree_limit=5.0)
+    # within 0.05 dB once exp(-t/tau) < 10^(0.05/20) - 1, at t = 5.05 tau, to the next whole period
+    assert found == pytest.approx(5.05e-9, abs=1.2e-9)
+
+
+def test_settling_that_moves_in_its_window_fails():
+    time = np.linspace(0, 40e-9, 20001)
+    envelope = 1 + 0.1 * time / 40e-9  # 0.19 dB over the last eight periods
+    with pytest.raises(measure.MeasureError):
+        measure.settling(time, envelope * np.cos(2 * math.pi * F0 * time), np.cos(2 * math.pi * F0 * time), 5e-9, 40e-9,
+                         db_limit=0.05, degree_limit=5.0)
 
 
 # WAKE
