@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-OBSERVED = 170e-9  # after each rise of EN; the last 10 periods give the settled value
+GUARD = 0.5e-9  # before EN falls again, so the driver has not yet begun to stop
 ENTRIES = {(True, True, True): "top", (False, True, True): "mid", (False, False, False): "low"}  # REQ5, REQ4, REQ0
 
 
@@ -20,11 +20,16 @@ def rises(time, value, threshold):
             for index in np.flatnonzero(above[1:] & ~above[:-1]) + 1]
 
 
+def falls(time, value, threshold):
+    return rises(time, -value, -threshold)
+
+
 def wake_figures(waves, supply):
     """{label: lock time} for each rise of EN, labelled by the entry requested then, and the longest."""
     time = measure.column(waves, "time")
     output, drive = measure.output_and_drive(waves)
-    enable_rises = rises(time, measure.column(waves, "v(en)"), supply / 2)
+    levels = measure.column(waves, "v(en)")
+    enable_rises, enable_falls = rises(time, levels, supply / 2), falls(time, levels, supply / 2)
     if len(enable_rises) != len(ENTRIES):
         raise measure.MeasureError(f"expected {len(ENTRIES)} rises of EN, found {len(enable_rises)}")
     found = {}
@@ -32,7 +37,9 @@ def wake_figures(waves, supply):
         bits = tuple(float(np.interp(enable, time, measure.column(waves, name))) > supply / 2 for name in ("v(req5)", "v(req4)", "v(req0)"))
         if bits not in ENTRIES or ENTRIES[bits] in found:
             raise measure.MeasureError(f"the request at {enable * 1e9:.1f} ns is not one of the three entries, or came twice")
-        window = (time >= enable - 1e-9) & (time <= enable + OBSERVED + 1e-9)
+        # Each wake is judged up to the next fall of EN, or to the end of the run.
+        end = min([fall - GUARD for fall in enable_falls if fall > enable] + [time[-1]])
+        window = (time >= enable - 1e-9) & (time <= end)
         found[ENTRIES[bits]] = measure.wake_time(time[window], output[window], drive[window], enable)
     return found, max(found.values())
 
