@@ -1,13 +1,12 @@
-beckonlock entry steps: range and lock over the table, through the decoder
+beckonlock entry steps: one part of the steps bench, written out by scripts/steps.py
+* scripts/steps.py puts the part's request sources and tstop ahead of this text, and
+* runs each part in its own ngspice process.
 .include fixture.spice
-.include steps_entries.spice
 
 xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 trim1 trim0
 + iref vddpa vddd 0 pa_top
 
 * CONTROLS
-* The entries step down from the top after the trim, one every steps_slot; the
-* decoder loads each at the next clock edge.
 ven en_src 0 {vdd}
 ren en_src en 100
 
