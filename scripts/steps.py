@@ -50,9 +50,11 @@ def schedule(entries):
     return loads[:-1], loads[-1]
 
 
-def split(entries, size=PART_ENTRIES):
-    """Runs of at most size entries, from the top down. A run that ends on an entry whose next lower one
-    starts the next run takes that one too, so every pair that the order check needs is judged in one part."""
+def split(entries, most=PART_ENTRIES):
+    """Runs of about equal length, at most `most` entries each, from the top down. A run that ends on an
+    entry whose next lower one starts the next run takes that one too, so every pair that the order check
+    needs is judged inside one part."""
+    size = math.ceil(len(entries) / math.ceil(len(entries) / most))
     parts = []
     for start in range(0, len(entries), size):
         part = entries[start:start + size]
@@ -95,18 +97,22 @@ def flatten(path, folder):
     return lines
 
 
-def write_part(folder, entries, header, netlist, step):
+def write_deck(folder, template, header, netlist, step, lines=()):
+    """folder/part.sp: the template's title, the corner's header and cells, lines, then the rest of the
+    template with its includes read in, at the given step."""
     folder.mkdir(parents=True, exist_ok=True)
-    loads, stop = schedule(entries)
-    body = flatten(TEMPLATE, folder)
-    lines = [f"beckonlock entry steps {entries[0]} to {entries[-1]}", f'.include "{header}"', f'.include "{netlist}"']
-    lines += request_sources(entries, loads, stop) + body[1:]
-    text = "\n".join(lines) + "\n"
-    # The trim search fixes its own step; the parts run at TIME_STEP.
+    body = flatten(template, folder)
+    text = "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"', *lines, *body[1:]]) + "\n"
+    # The trim search fixes its own step, so the step is set here.
     text, count = re.subn(r"(?m)^tran 5p \$tstop 0 5p$", f"tran {step} $tstop 0 {step}", text)
     if count != 1:
         raise measure.MeasureError("the trim search no longer holds the line 'tran 5p $tstop 0 5p'")
     (folder / "part.sp").write_text(text)
+
+
+def write_part(folder, entries, header, netlist, step):
+    loads, stop = schedule(entries)
+    write_deck(folder, TEMPLATE, header, netlist, step, request_sources(entries, loads, stop))
     (folder / "plan.json").write_text(json.dumps({"entries": entries, "loads": loads, "stop": stop}))
     return loads, stop
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the wake bench: the time to lock after each rise of EN, and the longest (t_lock_ns)."""
+"""The wake bench: runs benches/wake.sp and prints the time to lock after each rise of EN, and the longest (t_lock_ns)."""
 
 import os
 import pathlib
@@ -9,6 +9,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import steps  # noqa: E402
+
+DECK = pathlib.Path(__file__).resolve().parent.parent / "benches/wake.sp"
+TIME_STEP = "10p"  # the figures of a 5 ps run at tt (runs/wake_tt.md)
 
 GUARD = 0.5e-9  # before EN falls again, so the driver has not yet begun to stop
 ENTRIES = {(True, True, True): "top", (False, True, True): "mid", (False, False, False): "low"}  # REQ5, REQ4, REQ0
@@ -45,8 +49,15 @@ def wake_figures(waves, supply):
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"]) / "run"
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise measure.MeasureError(f"{missing} is not set: run the bench through signoff") from None
+    steps.write_deck(folder, DECK, header, netlist, os.environ.get("WAKE_TIME_STEP", TIME_STEP))
+    seconds, _ = steps.run_part(folder)
     found, longest = wake_figures(measure.read_wrdata(folder / "wake.dat"), float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    print(f"{seconds:.0f} s of CPU")
     for label, lock in found.items():
         print(f"t_lock_{label}_ns = {lock * 1e9:.3f}")
     print(f"t_lock_ns = {longest * 1e9:.3f}")

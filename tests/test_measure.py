@@ -76,13 +76,14 @@ def test_steps_without_the_lowest_entry_fails():
 
 def test_steps_parts_keep_each_order_pair_in_one_part():
     entries = [63, 62, 54, 53] + list(range(46, -1, -1))
-    parts = steps.split(entries, size=17)
+    parts = steps.split(entries, most=17)
     assert [part[0] for part in parts] == [63, 33, 16]
     assert parts[0][-2:] == [34, 33] and parts[1][-2:] == [17, 16]
     assert sorted({entry for part in parts for entry in part}, reverse=True) == entries
     for part in parts:
         for upper, lower in zip(part, part[1:]):
             assert upper > lower
+    assert [len(part) for part in steps.split(list(range(20, -1, -1)), most=17)] == [12, 10]
 
 
 def test_steps_slots_hold_the_window_after_the_settling():
