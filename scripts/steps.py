@@ -26,14 +26,14 @@ CLOCK = 10e-9
 FIRST_LOAD = 55e-9  # the first clock edge after the trim search's last step at 48 ns
 REQUEST_LEAD = 1e-9  # the request changes this long before its clock edge
 WINDOW_PERIODS = 8
-SETTLE = 6.7e-9  # load edge to within 0.02 dB and 0.5 deg, slowest entry at tt (runs/steps_tt.md)
-FIRST_SETTLE = 24.4e-9  # the same for a part's first entry, a large step down from the trim's top entry
+SETTLE = 6.7e-9  # load edge to within 0.02 dB and 0.5 deg, slowest step of one entry at tt and ss_cold (runs/steps_settling.md)
+JUMP_SETTLE = 24.4e-9  # the same after a jump of more than one entry, a part's first entry after the trim included
 FACTOR = 1.5  # each window starts at least this many settling times after its load edge
 SETTLED_DB = 0.05  # a window whose amplitude moves by more than half this has not settled
 
 # PARTS
 PART_ENTRIES = 17
-TIME_STEP = "10p"  # figures within 0.005 dB of a 5 ps run at tt (runs/steps_tt.md)
+TIME_STEP = "10p"  # figures within 0.005 dB of a 5 ps run at tt (runs/steps_settling.md)
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open input file|Undefined parameter|Too (few|many) parameters")
 
@@ -45,8 +45,9 @@ def slot_length(settle):
 def schedule(entries):
     """Load edges of the entries, and the end of the last one's slot."""
     loads = [FIRST_LOAD]
-    for index in range(len(entries)):
-        loads.append(loads[-1] + slot_length(FIRST_SETTLE if index == 0 else SETTLE))
+    for index, entry in enumerate(entries):
+        jump = index == 0 or entries[index - 1] - entry > 1
+        loads.append(loads[-1] + slot_length(JUMP_SETTLE if jump else SETTLE))
     return loads[:-1], loads[-1]
 
 

@@ -87,8 +87,8 @@ def test_steps_parts_keep_each_order_pair_in_one_part():
 
 
 def test_steps_slots_hold_the_window_after_the_settling():
-    loads, stop = steps.schedule([63, 62, 61])
-    for load, end, settle in zip(loads, loads[1:] + [stop], [steps.FIRST_SETTLE, steps.SETTLE, steps.SETTLE]):
+    loads, stop = steps.schedule([63, 62, 54, 53])
+    for load, end, settle in zip(loads, loads[1:] + [stop], [steps.JUMP_SETTLE, steps.SETTLE, steps.JUMP_SETTLE, steps.SETTLE]):
         assert (end - load) / steps.CLOCK == pytest.approx(round((end - load) / steps.CLOCK))
         assert end - load >= steps.FACTOR * settle + steps.WINDOW_PERIODS / F0
     assert loads[0] == steps.FIRST_LOAD

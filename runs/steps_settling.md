@@ -1,0 +1,48 @@
+# Steps bench: settling and time step
+
+The runs are `signoff sim signoff/beckonlock.toml steps` on the schematic netlists, with the 51 entries that the present table names in three parts of 17 or 18
+entries, each slot two clock periods (20 ns). The two runs at tt gave each part's first slot
+four clock periods (40 ns) and ran side by side, one part at a time each (STEPS_JOBS=1), on this
+machine while other work shared it. One was at a 5 ps step (STEPS_TIME_STEP=5p, `runs/steps_tt_5ps.txt`), the other at 10 ps
+(`runs/steps_tt_10ps.txt`).
+
+## Settling
+
+`runs/steps_settling_tt.txt` is `python3 scripts/steps.py --settling` on the 5 ps run. It gives
+the time from each entry's load edge until the output stays within each limit of its value
+over the last eight drive periods of the slot.
+
+- After a step of one entry, every entry settles within 0.02 dB and 0.5 deg in 6.7 ns
+  (entries 46, 9, 7, 5 and 3). This sets SETTLE in scripts/steps.py.
+- Entries 9, 7, 5 and 3, where the tail turns on from level 0 to level 3, keep moving by about
+  0.01 dB through their window. That is within the bench's settling check (half of 0.05 dB)
+  but not within 0.01 dB.
+- A part's first entry follows the trim at the top entry. Entry 33 settles within 0.02 dB in
+  24.4 ns and entry 16 in 17.8 ns. This sets FIRST_SETTLE, so a part's first slot is 50 ns.
+
+A third run at ss_cold (`runs/steps_ss_cold_10ps.txt`, 10 ps, first slots of 50 ns, 574 s
+of CPU with one part at a time) gives range_db 31.3545 dB, no bad entry and trim code 2. Its
+settling is in `runs/steps_settling_ss_cold.txt`:
+
+- Every step of one entry settles within 0.02 dB and 0.5 deg in 6.7 ns, as at tt.
+- The jumps of several entries settle more slowly than at tt. Entry 54 (from 62) takes 10 ns,
+  and entry 46 (from 53) still moves by about 0.01 dB at the end of its 20 ns slot.
+- The parts' first entries settle within 0.02 dB in 20.0 ns (entry 33) and 7.8 ns (entry 16).
+
+So an entry reached by a jump of more than one entry gets the slot of a part's first entry.
+With the factor of 1.5, an ordinary slot is 20 ns and a slot after a jump 50 ns, since the
+window of eight periods (8.9 ns) and the settling do not fit in one 10 ns clock period.
+
+## Time step
+
+| Figure | 5 ps | 10 ps |
+|---|---|---|
+| range_db | 29.6083 dB | 29.6057 dB |
+| bad_entries | 0 | 0 |
+| largest change of an entry's power | | 0.0045 dB (entry 16) |
+| largest change of an entry's phase | | 0.09 deg (entry 1) |
+| trim code | 3 | 3 |
+| CPU, three parts | 755 s | 481 s |
+
+The smallest step between adjacent entries is 0.056 dB (45 over 44) in both runs. Every
+figure moves by far less than 0.05 dB, so the bench runs at 10 ps.
