@@ -39,9 +39,12 @@ SIM := signoff sim signoff/beckonlock.toml
 
 all: netlist rtl
 
-# Block runs of every code and tail level, then the decoder's table and the steps entries
+# Every code and tail level at tt, then the table's entries checked and repaired at the
+# other corners and at SAMPLES mismatch samples at tt; JOBS block runs at once
+SAMPLES ?= 4
+JOBS ?= 2
 table: netlist
-	python3 scripts/make_table.py $(CORNERS)
+	python3 scripts/make_table.py $(CORNERS) --samples $(SAMPLES) --jobs $(JOBS)
 
 # Every table entry at typical, about 25 minutes; the result goes to runs/
 typ: all
