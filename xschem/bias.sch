@@ -70,24 +70,24 @@ C {lab_pin.sym} 1420 280 0 0 {name=l38 lab=NOSCP}
 C {lab_pin.sym} 1420 220 0 0 {name=l39 lab=VDDD}
 C {lab_pin.sym} 1420 250 0 0 {name=l40 lab=VDDD}
 T {PMOS diode} 1340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=MOSCPM L=1 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=MCASM L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 250 0 0 {name=l41 lab=NOSCP}
-C {lab_pin.sym} 1820 280 0 0 {name=l42 lab=VOSCG}
+C {lab_pin.sym} 1820 280 0 0 {name=l42 lab=VCASC}
 C {lab_pin.sym} 1820 220 0 0 {name=l43 lab=VDDD}
 C {lab_pin.sym} 1820 250 0 0 {name=l44 lab=VDDD}
-T {1:1 into the replica stack} 1740 300 0 0 0.2 0.2 {}
+T {5:1, 500 uA into the cascode replica, which charges the bypass in about 35 ns} 1740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 250 0 0 {name=MOSCOFF L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 250 0 0 {name=l45 lab=EN}
 C {lab_pin.sym} 2220 280 0 0 {name=l46 lab=NOSCP}
 C {lab_pin.sym} 2220 220 0 0 {name=l47 lab=VDDD}
 C {lab_pin.sym} 2220 250 0 0 {name=l48 lab=VDDD}
 T {opens the branch in power-down} 2140 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 500 0 0 {name=MOSCDH L=0.5 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 500 0 0 {name=MOSCDH L=0.5 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 180 500 0 0 {name=l49 lab=VOSCG}
 C {lab_pin.sym} 220 470 0 0 {name=l50 lab=VOSCG}
-C {lab_pin.sym} 220 530 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 220 500 0 0 {name=l52 lab=VSS}
-T {replica of the oscillator device} 140 550 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 530 0 0 {name=l51 lab=nrs}
+C {lab_pin.sym} 220 500 0 0 {name=l52 lab=nrs}
+T {replica of one oscillator device at full-tail density, body on its source like the pair} 140 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MOSCCL L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l53 lab=ENB}
 C {lab_pin.sym} 620 470 0 0 {name=l54 lab=VOSCG}
@@ -124,24 +124,24 @@ C {lab_pin.sym} 220 780 0 0 {name=l74 lab=NRD}
 C {lab_pin.sym} 220 720 0 0 {name=l75 lab=VDDD}
 C {lab_pin.sym} 220 750 0 0 {name=l76 lab=VDDD}
 T {opens the branch in power-down} 140 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 750 0 0 {name=MTAILD L=0.5 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 750 0 0 {name=MTAILD L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 750 0 0 {name=l77 lab=VTAIL}
 C {lab_pin.sym} 620 720 0 0 {name=l78 lab=VTAIL}
 C {lab_pin.sym} 620 780 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 620 750 0 0 {name=l80 lab=VSS}
-T {sets the tail unit current ratio} 540 800 0 0 0.2 0.2 {}
+T {thick like the tail units, sets their current ratio} 540 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 750 0 0 {name=MTAILCL L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 750 0 0 {name=l81 lab=ENB}
 C {lab_pin.sym} 1020 720 0 0 {name=l82 lab=VTAIL}
 C {lab_pin.sym} 1020 780 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 1020 750 0 0 {name=l84 lab=VSS}
 T {clamp} 940 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1400 750 0 0 {name=MCASP L=0.5 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1380 750 0 0 {name=l85 lab=ENB}
-C {lab_pin.sym} 1420 780 0 0 {name=l86 lab=VCASC}
-C {lab_pin.sym} 1420 720 0 0 {name=l87 lab=VDDD}
-C {lab_pin.sym} 1420 750 0 0 {name=l88 lab=VDDD}
-T {fast start; thick, because VCASC rides above VDDD with the drains} 1340 800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1400 750 0 0 {name=MCASD L=0.5 W=40 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1380 750 0 0 {name=l85 lab=VCASC}
+C {lab_pin.sym} 1420 780 0 0 {name=l86 lab=ncas}
+C {lab_pin.sym} 1420 720 0 0 {name=l87 lab=VCASC}
+C {lab_pin.sym} 1420 750 0 0 {name=l88 lab=VSS}
+T {thick diode: VCASC sits one thick Vgs above ncas, so an off unit's thin drain stays near 1 V} 1340 800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1800 750 0 0 {name=MCASCL L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1780 750 0 0 {name=l89 lab=ENB}
 C {lab_pin.sym} 1820 720 0 0 {name=l90 lab=VCASC}
@@ -163,3 +163,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=COSC model=cap_mim_m3_1 W=
 C {lab_pin.sym} 1000 970 0 0 {name=l99 lab=VOSCG}
 C {lab_pin.sym} 1000 1030 0 0 {name=l100 lab=VSS}
 T {small, so VOSCG starts in time} 940 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MORPM L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1000 0 0 {name=l201 lab=NRD}
+C {lab_pin.sym} 1420 1030 0 0 {name=l202 lab=VOSCG}
+C {lab_pin.sym} 1420 970 0 0 {name=l203 lab=VDDD}
+C {lab_pin.sym} 1420 1000 0 0 {name=l204 lab=VDDD}
+T {1:1 of the replica unit current, so VOSCG follows the tail over corners} 1340 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=ROSC W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 970 0 0 {name=l205 lab=nrs}
+C {lab_pin.sym} 1800 1030 0 0 {name=l206 lab=VSS}
+C {lab_pin.sym} 1780 1000 0 0 {name=l207 lab=VSS}
+T {lifts the replica source to where the tail node must sit, above the units' Vdsat} 1740 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=RCAS W=0.69 L=2.7 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2200 970 0 0 {name=l208 lab=ncas}
+C {lab_pin.sym} 2200 1030 0 0 {name=l209 lab=VSS}
+C {lab_pin.sym} 2180 1000 0 0 {name=l210 lab=VSS}
+T {about 1 V at 500 uA under the cascode replica} 2140 1050 0 0 0.2 0.2 {}

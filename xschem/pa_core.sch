@@ -156,87 +156,159 @@ T {unit is a 5/0.15 switch under a 22/0.5 cascode, segment k has 2^k units in W 
 T {63 units give 5.8 ohm a side at tt and 8.4 ohm at ss_hot, so the on-drain stays near 0.25 V at 35 mA} -40 -130 0 0 0.2 0.2 {}
 T {thick cascode takes the pi VDD swing, thin switch drain sits near VCASC - Vth (1.0 V at tt)} -40 100 0 0 0.2 0.2 {}
 T {OSCILLATOR PAIR} 1660 -220 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 0 0 0 {name=MOP L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 0 0 0 {name=MOP L=0.5 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1680 0 0 0 {name=l97 lab=og_p}
 C {lab_pin.sym} 1720 -30 0 0 {name=l98 lab=DRN_P}
 C {lab_pin.sym} 1720 30 0 0 {name=l99 lab=tail}
-C {lab_pin.sym} 1720 0 0 0 {name=l100 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MON L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1720 0 0 0 {name=l100 lab=tail}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 0 0 0 {name=MON L=0.5 W=480 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1980 0 0 0 {name=l101 lab=og_n}
 C {lab_pin.sym} 2020 -30 0 0 {name=l102 lab=DRN_N}
 C {lab_pin.sym} 2020 30 0 0 {name=l103 lab=tail}
-C {lab_pin.sym} 2020 0 0 0 {name=l104 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 250 0 0 {name=CCP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2020 0 0 0 {name=l104 lab=tail}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 250 0 0 {name=CCP model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 220 0 0 {name=l105 lab=DRN_N}
 C {lab_pin.sym} 1700 280 0 0 {name=l106 lab=og_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 250 0 0 {name=CGP model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1800 220 0 0 {name=l107 lab=og_p}
-C {lab_pin.sym} 1800 280 0 0 {name=l108 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1900 250 0 0 {name=RGP W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 220 0 0 {name=l109 lab=VOSCG}
 C {lab_pin.sym} 1900 280 0 0 {name=l110 lab=og_p}
 C {lab_pin.sym} 1880 250 0 0 {name=l111 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 250 0 0 {name=CCN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 250 0 0 {name=CCN model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 220 0 0 {name=l112 lab=DRN_P}
 C {lab_pin.sym} 2000 280 0 0 {name=l113 lab=og_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 250 0 0 {name=CGN model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2100 220 0 0 {name=l114 lab=og_n}
-C {lab_pin.sym} 2100 280 0 0 {name=l115 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2200 250 0 0 {name=RGN W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 220 0 0 {name=l116 lab=VOSCG}
 C {lab_pin.sym} 2200 280 0 0 {name=l117 lab=og_n}
 C {lab_pin.sym} 2180 250 0 0 {name=l118 lab=VSS}
-T {thick pair, since each drain swings to pi VDD. Wider devices only add drain capacitance,} 1660 -160 0 0 0.2 0.2 {}
-T {because at the top code the tail node has just the on-drain's 0.2 V of headroom} 1660 -130 0 0 0.2 0.2 {}
-T {CC = CG: the gate follows about 0.4 of the opposite drain, coupling MIM under 4 V, Vgs under 2.5 V} 1660 330 0 0 0.2 0.2 {}
-T {RG sets the gate DC from VOSCG} 1660 360 0 0 0.2 0.2 {}
-T {TAIL} 1660 420 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 520 0 0 {name=MTS0 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 520 0 0 {name=l119 lab=T0}
-C {lab_pin.sym} 1720 490 0 0 {name=l120 lab=tail}
-C {lab_pin.sym} 1720 550 0 0 {name=l121 lab=ts0}
-C {lab_pin.sym} 1720 520 0 0 {name=l122 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 720 0 0 {name=MTI0 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1680 720 0 0 {name=l123 lab=VTAIL}
-C {lab_pin.sym} 1720 690 0 0 {name=l124 lab=ts0}
-C {lab_pin.sym} 1720 750 0 0 {name=l125 lab=VSS}
-C {lab_pin.sym} 1720 720 0 0 {name=l126 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 520 0 0 {name=MTS1 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 520 0 0 {name=l127 lab=T1}
-C {lab_pin.sym} 1940 490 0 0 {name=l128 lab=tail}
-C {lab_pin.sym} 1940 550 0 0 {name=l129 lab=ts1}
-C {lab_pin.sym} 1940 520 0 0 {name=l130 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 720 0 0 {name=MTI1 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1900 720 0 0 {name=l131 lab=VTAIL}
-C {lab_pin.sym} 1940 690 0 0 {name=l132 lab=ts1}
-C {lab_pin.sym} 1940 750 0 0 {name=l133 lab=VSS}
-C {lab_pin.sym} 1940 720 0 0 {name=l134 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 520 0 0 {name=MTS2 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 520 0 0 {name=l135 lab=T2}
-C {lab_pin.sym} 2160 490 0 0 {name=l136 lab=tail}
-C {lab_pin.sym} 2160 550 0 0 {name=l137 lab=ts2}
-C {lab_pin.sym} 2160 520 0 0 {name=l138 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 720 0 0 {name=MTI2 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 720 0 0 {name=l139 lab=VTAIL}
-C {lab_pin.sym} 2160 690 0 0 {name=l140 lab=ts2}
-C {lab_pin.sym} 2160 750 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 2160 720 0 0 {name=l142 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 520 0 0 {name=MTS3 L=0.15 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2340 520 0 0 {name=l143 lab=T3}
-C {lab_pin.sym} 2380 490 0 0 {name=l144 lab=tail}
-C {lab_pin.sym} 2380 550 0 0 {name=l145 lab=ts3}
-C {lab_pin.sym} 2380 520 0 0 {name=l146 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2360 720 0 0 {name=MTI3 L=0.5 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2340 720 0 0 {name=l147 lab=VTAIL}
-C {lab_pin.sym} 2380 690 0 0 {name=l148 lab=ts3}
-C {lab_pin.sym} 2380 750 0 0 {name=l149 lab=VSS}
-C {lab_pin.sym} 2380 720 0 0 {name=l150 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 720 0 0 {name=CTAIL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2600 690 0 0 {name=l151 lab=tail}
-C {lab_pin.sym} 2600 750 0 0 {name=l152 lab=VSS}
-T {four equal units, 20/0.5 source at about 1.5 mA in saturation, 10/0.15 switch on top} 1660 480 0 0 0.2 0.2 {}
-T {CTAIL holds the tail when both gates fall,} 2560 800 0 0 0.2 0.2 {}
-T {so the tail switches stay within 1.98 V} 2560 830 0 0 0.2 0.2 {}
+T {thick pair in an isolated p-well with its body on the tail node, since each drain swings to pi VDD.} 1660 -160 0 0 0.2 0.2 {}
+T {480/0.5 carries half the full tail at VOSCG = VDDD - 0.25 V at ss_cold, with the tail node above the units' Vdsat} 1660 -130 0 0 0.2 0.2 {}
+T {CC of 1.7 pF against the gate capacitance puts about 0.6 of the opposite drain on each gate, for a loop gain above 2 at ss_cold} 1660 330 0 0 0.2 0.2 {}
+T {RG of about 11 kohm sets the gate DC from VOSCG within a few ns of wake, far above the divider's reactance} 1660 360 0 0 0.2 0.2 {}
+T {TAIL} 1660 1320 0 0 0.4 0.4 {}
+T {four equal thick units switched at their gates, so no switch sits in the stack and the tail node may rise to 2 V when EN falls} 1660 1350 0 0 0.2 0.2 {}
+T {160/0.5 carries about 2 mA near 0.2 V of Vdsat} 1660 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1700 1620 0 0 {name=MTU0 L=0.5 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1680 1620 0 0 {name=l501 lab=tg0}
+C {lab_pin.sym} 1720 1590 0 0 {name=l502 lab=tail}
+C {lab_pin.sym} 1720 1650 0 0 {name=l503 lab=VSS}
+C {lab_pin.sym} 1720 1620 0 0 {name=l504 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1460 0 0 {name=MTN0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1680 1460 0 0 {name=l505 lab=T0}
+C {lab_pin.sym} 1720 1430 0 0 {name=l506 lab=VTAIL}
+C {lab_pin.sym} 1720 1490 0 0 {name=l507 lab=tg0}
+C {lab_pin.sym} 1720 1460 0 0 {name=l508 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1460 0 0 {name=MTP0 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1460 0 0 {name=l509 lab=tb0}
+C {lab_pin.sym} 1860 1490 0 0 {name=l510 lab=VTAIL}
+C {lab_pin.sym} 1860 1430 0 0 {name=l511 lab=tg0}
+C {lab_pin.sym} 1860 1460 0 0 {name=l512 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1840 1540 0 0 {name=MTD0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1540 0 0 {name=l513 lab=tb0}
+C {lab_pin.sym} 1860 1510 0 0 {name=l514 lab=tg0}
+C {lab_pin.sym} 1860 1570 0 0 {name=l515 lab=VSS}
+C {lab_pin.sym} 1860 1540 0 0 {name=l516 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 1460 0 0 {name=MIP0 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 1460 0 0 {name=l517 lab=T0}
+C {lab_pin.sym} 2000 1490 0 0 {name=l518 lab=tb0}
+C {lab_pin.sym} 2000 1430 0 0 {name=l519 lab=VDDD}
+C {lab_pin.sym} 2000 1460 0 0 {name=l520 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 1540 0 0 {name=MIN0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1960 1540 0 0 {name=l521 lab=T0}
+C {lab_pin.sym} 2000 1510 0 0 {name=l522 lab=tb0}
+C {lab_pin.sym} 2000 1570 0 0 {name=l523 lab=VSS}
+C {lab_pin.sym} 2000 1540 0 0 {name=l524 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2100 1620 0 0 {name=MTU1 L=0.5 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2080 1620 0 0 {name=l541 lab=tg1}
+C {lab_pin.sym} 2120 1590 0 0 {name=l542 lab=tail}
+C {lab_pin.sym} 2120 1650 0 0 {name=l543 lab=VSS}
+C {lab_pin.sym} 2120 1620 0 0 {name=l544 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1460 0 0 {name=MTN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2080 1460 0 0 {name=l545 lab=T1}
+C {lab_pin.sym} 2120 1430 0 0 {name=l546 lab=VTAIL}
+C {lab_pin.sym} 2120 1490 0 0 {name=l547 lab=tg1}
+C {lab_pin.sym} 2120 1460 0 0 {name=l548 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 1460 0 0 {name=MTP1 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1460 0 0 {name=l549 lab=tb1}
+C {lab_pin.sym} 2260 1490 0 0 {name=l550 lab=VTAIL}
+C {lab_pin.sym} 2260 1430 0 0 {name=l551 lab=tg1}
+C {lab_pin.sym} 2260 1460 0 0 {name=l552 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2240 1540 0 0 {name=MTD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1540 0 0 {name=l553 lab=tb1}
+C {lab_pin.sym} 2260 1510 0 0 {name=l554 lab=tg1}
+C {lab_pin.sym} 2260 1570 0 0 {name=l555 lab=VSS}
+C {lab_pin.sym} 2260 1540 0 0 {name=l556 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2380 1460 0 0 {name=MIP1 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1460 0 0 {name=l557 lab=T1}
+C {lab_pin.sym} 2400 1490 0 0 {name=l558 lab=tb1}
+C {lab_pin.sym} 2400 1430 0 0 {name=l559 lab=VDDD}
+C {lab_pin.sym} 2400 1460 0 0 {name=l560 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2380 1540 0 0 {name=MIN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2360 1540 0 0 {name=l561 lab=T1}
+C {lab_pin.sym} 2400 1510 0 0 {name=l562 lab=tb1}
+C {lab_pin.sym} 2400 1570 0 0 {name=l563 lab=VSS}
+C {lab_pin.sym} 2400 1540 0 0 {name=l564 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2500 1620 0 0 {name=MTU2 L=0.5 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2480 1620 0 0 {name=l581 lab=tg2}
+C {lab_pin.sym} 2520 1590 0 0 {name=l582 lab=tail}
+C {lab_pin.sym} 2520 1650 0 0 {name=l583 lab=VSS}
+C {lab_pin.sym} 2520 1620 0 0 {name=l584 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1460 0 0 {name=MTN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2480 1460 0 0 {name=l585 lab=T2}
+C {lab_pin.sym} 2520 1430 0 0 {name=l586 lab=VTAIL}
+C {lab_pin.sym} 2520 1490 0 0 {name=l587 lab=tg2}
+C {lab_pin.sym} 2520 1460 0 0 {name=l588 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 1460 0 0 {name=MTP2 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1460 0 0 {name=l589 lab=tb2}
+C {lab_pin.sym} 2660 1490 0 0 {name=l590 lab=VTAIL}
+C {lab_pin.sym} 2660 1430 0 0 {name=l591 lab=tg2}
+C {lab_pin.sym} 2660 1460 0 0 {name=l592 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2640 1540 0 0 {name=MTD2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1540 0 0 {name=l593 lab=tb2}
+C {lab_pin.sym} 2660 1510 0 0 {name=l594 lab=tg2}
+C {lab_pin.sym} 2660 1570 0 0 {name=l595 lab=VSS}
+C {lab_pin.sym} 2660 1540 0 0 {name=l596 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2780 1460 0 0 {name=MIP2 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 1460 0 0 {name=l597 lab=T2}
+C {lab_pin.sym} 2800 1490 0 0 {name=l598 lab=tb2}
+C {lab_pin.sym} 2800 1430 0 0 {name=l599 lab=VDDD}
+C {lab_pin.sym} 2800 1460 0 0 {name=l600 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2780 1540 0 0 {name=MIN2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2760 1540 0 0 {name=l601 lab=T2}
+C {lab_pin.sym} 2800 1510 0 0 {name=l602 lab=tb2}
+C {lab_pin.sym} 2800 1570 0 0 {name=l603 lab=VSS}
+C {lab_pin.sym} 2800 1540 0 0 {name=l604 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 1620 0 0 {name=MTU3 L=0.5 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2880 1620 0 0 {name=l621 lab=tg3}
+C {lab_pin.sym} 2920 1590 0 0 {name=l622 lab=tail}
+C {lab_pin.sym} 2920 1650 0 0 {name=l623 lab=VSS}
+C {lab_pin.sym} 2920 1620 0 0 {name=l624 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1460 0 0 {name=MTN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2880 1460 0 0 {name=l625 lab=T3}
+C {lab_pin.sym} 2920 1430 0 0 {name=l626 lab=VTAIL}
+C {lab_pin.sym} 2920 1490 0 0 {name=l627 lab=tg3}
+C {lab_pin.sym} 2920 1460 0 0 {name=l628 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 1460 0 0 {name=MTP3 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1460 0 0 {name=l629 lab=tb3}
+C {lab_pin.sym} 3060 1490 0 0 {name=l630 lab=VTAIL}
+C {lab_pin.sym} 3060 1430 0 0 {name=l631 lab=tg3}
+C {lab_pin.sym} 3060 1460 0 0 {name=l632 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3040 1540 0 0 {name=MTD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1540 0 0 {name=l633 lab=tb3}
+C {lab_pin.sym} 3060 1510 0 0 {name=l634 lab=tg3}
+C {lab_pin.sym} 3060 1570 0 0 {name=l635 lab=VSS}
+C {lab_pin.sym} 3060 1540 0 0 {name=l636 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3180 1460 0 0 {name=MIP3 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3160 1460 0 0 {name=l637 lab=T3}
+C {lab_pin.sym} 3200 1490 0 0 {name=l638 lab=tb3}
+C {lab_pin.sym} 3200 1430 0 0 {name=l639 lab=VDDD}
+C {lab_pin.sym} 3200 1460 0 0 {name=l640 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 3180 1540 0 0 {name=MIN3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3160 1540 0 0 {name=l641 lab=T3}
+C {lab_pin.sym} 3200 1510 0 0 {name=l642 lab=tb3}
+C {lab_pin.sym} 3200 1570 0 0 {name=l643 lab=VSS}
+C {lab_pin.sym} 3200 1540 0 0 {name=l644 lab=VSS}
+T {gate switch: 1 um transmission gate from VTAIL and a 1 um pull-down, enough to move 0.25 pF of gate in well under a ns} 1660 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1620 0 0 {name=CTAIL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1700 1590 0 0 {name=l151 lab=tail}
+C {lab_pin.sym} 1700 1650 0 0 {name=l152 lab=VSS}
 T {TANK AND TRIM} 2760 -220 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CFP model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 0 {name=l153 lab=DRN_P}
