@@ -62,3 +62,9 @@ test: all
 plots:
 	$(SIM) top --corner tt > /dev/null
 	python3 scripts/plots.py
+
+# Transformer sweep of top at tt (impedance level, turns, secondary MIM), 27 runs of about 50 s; the result goes to runs/
+.PHONY: xfmr-sweep
+xfmr-sweep: all
+	python3 scripts/xfmr_sweep.py > runs/xfmr_sweep.txt
+	cat runs/xfmr_sweep.txt

@@ -52,6 +52,6 @@ print pout_dbm de_pct phase_deg trim_code pdrv_mw
 * drain waveforms for the datasheet's plot
 set wr_singlescale
 set wr_vecnames
-wrdata drains.dat v(drn_p) v(drn_n)
+wrdata drains.dat v(drn_p) v(drn_n) v(xpa.xanalog.gp5) v(xpa.xanalog.gn5)
 .endc
 .end

@@ -1,10 +1,12 @@
 * Output transformer at 900 MHz: centre-tapped primary on P and N, secondary from
 * SEC to VSS, k 0.8, primary Q 8, secondary Q 12, 50 ohm load outside on SEC.
-* Primary to secondary is 2.2 : 1 in turns, which presents 250 ohm across P and N.
+* Primary to secondary is 2.16 : 1 in turns, which presents 234 ohm across P and N.
+* The impedance level is 0.75 of the first cut's (4.73 nH a half), because the
+* oscillator pair and its coupling MIMs add about 0.5 pF to each drain. The values
+* are the defaults that benches/fixture.spice passes, picked by make xfmr-sweep.
 
-.subckt xfmr P N CT SEC VSS
-.param lhalf=6.301n rhalf=6.782 lbypass=16n khalf=0.5 kps=0.6928
-.param lsec=4.0614n rsec=1.9139 lfeed=15n cside=41.0
+.subckt xfmr P N CT SEC VSS lhalf=4.7258n rhalf=5.0865 lbypass=12n lsec=3.0387n rsec=1.4319 cside=46.0
+.param khalf=0.5 kps=0.6928 lfeed=15n
 
 * PRIMARY HALVES
 * Each half's loss resistor is bypassed by lbypass, so the supply current sees no
@@ -29,11 +31,9 @@ lcenter CT tap {lfeed}
 * SECONDARY
 * Each half couples to the secondary with kps, which gives k 0.8 between the whole
 * primary and the secondary. The kit MIM is set below the secondary's resonance
-* (3.4 pF against 5.4 pF), so the primary takes 1.14 pF across P and N instead of
-* 0.64 pF. This leaves room for the switch array's drain capacitance and the trim.
-* It also moves the resonance of the leakage inductance with that capacitance away
-* from 3 f0, where it flattened the half sines. It costs 2.5 points of passive
-* efficiency (75.0 % against the 77.5 % ceiling).
+* (4.3 pF against 7.2 pF), so the primary takes 1.5 pF across P and N. This leaves
+* room for the switch array's and the oscillator's drain capacitance and the trim.
+* It costs 4.4 points of passive efficiency (73.1 % against the 77.5 % ceiling).
 ls sx VSS {lsec}
 rs SEC sx {rsec}
 xcs SEC VSS sky130_fd_pr__cap_mim_m3_1 W={cside} L={cside} MF=1 m=1
