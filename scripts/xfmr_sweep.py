@@ -60,6 +60,7 @@ def main():
               for c in options.cside.split(",")]
     with concurrent.futures.ThreadPoolExecutor(options.j) as pool:
         rows = list(pool.map(lambda point: run_point(*point), points))
+    print("# make xfmr-sweep (scripts/xfmr_sweep.py): the top bench at tt on the schematic, one run a network")
     print("scale turns cside_um pout_dbm de_pct trim_code last_trim_error_deg drain_at_switch_on_v")
     for scale, turns, cside, pout, de, code, error, step in rows:
         print(f"{scale:g} {turns:g} {cside:g} {pout:.2f} {de:.1f} {code:03b} {error:.1f} {step:.2f}")
