@@ -68,3 +68,8 @@ plots:
 xfmr-sweep: all
 	python3 scripts/xfmr_sweep.py > runs/xfmr_sweep.txt
 	cat runs/xfmr_sweep.txt
+
+# Short benches at the crossed corners, about 10 core-minutes; the figures go to runs/crossed_corners.md
+.PHONY: crossed
+crossed: all
+	signoff sim benches/crossed.toml postart top pdown -j 4 --out build/crossed | tee build/crossed.txt

@@ -124,7 +124,7 @@ C {lab_pin.sym} 220 780 0 0 {name=l74 lab=NRD}
 C {lab_pin.sym} 220 720 0 0 {name=l75 lab=VDDD}
 C {lab_pin.sym} 220 750 0 0 {name=l76 lab=VDDD}
 T {opens the branch in power-down} 140 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 750 0 0 {name=MTAILD L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 750 0 0 {name=MTAILD L=0.5 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 750 0 0 {name=l77 lab=VTAIL}
 C {lab_pin.sym} 620 720 0 0 {name=l78 lab=VTAIL}
 C {lab_pin.sym} 620 780 0 0 {name=l79 lab=VSS}
@@ -169,11 +169,12 @@ C {lab_pin.sym} 1420 1030 0 0 {name=l202 lab=VOSCG}
 C {lab_pin.sym} 1420 970 0 0 {name=l203 lab=VDDD}
 C {lab_pin.sym} 1420 1000 0 0 {name=l204 lab=VDDD}
 T {1:1 of the replica unit current, so VOSCG follows the tail over corners} 1340 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1800 1000 0 0 {name=ROSC W=0.69 L=4.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1800 970 0 0 {name=l205 lab=nrs}
-C {lab_pin.sym} 1800 1030 0 0 {name=l206 lab=VSS}
-C {lab_pin.sym} 1780 1000 0 0 {name=l207 lab=VSS}
-T {lifts the replica source to where the tail node must sit, above the units' Vdsat} 1740 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MROSC L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1000 0 0 {name=l205 lab=ENI}
+C {lab_pin.sym} 1820 970 0 0 {name=l206 lab=nrs}
+C {lab_pin.sym} 1820 1030 0 0 {name=l207 lab=VSS}
+C {lab_pin.sym} 1820 1000 0 0 {name=l211 lab=VSS}
+T {triode nfet: lifts the replica source to where the tail node must sit. Its resistance rises where the replica current falls (ss, hot), so the lift holds over corners} 1740 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=RCAS W=0.69 L=2.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 970 0 0 {name=l208 lab=ncas}
 C {lab_pin.sym} 2200 1030 0 0 {name=l209 lab=VSS}

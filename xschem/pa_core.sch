@@ -169,12 +169,14 @@ C {lab_pin.sym} 2020 0 0 0 {name=l104 lab=tail}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 250 0 0 {name=CCP model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 220 0 0 {name=l105 lab=DRN_N}
 C {lab_pin.sym} 1700 280 0 0 {name=l106 lab=og_p}
+C {sky130_fd_pr/res_high_po.sym} 1900 250 0 0 {name=RGP W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 220 0 0 {name=l109 lab=VOSCG}
 C {lab_pin.sym} 1900 280 0 0 {name=l110 lab=og_p}
 C {lab_pin.sym} 1880 250 0 0 {name=l111 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 250 0 0 {name=CCN model=cap_mim_m3_1 W=29 L=29 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 220 0 0 {name=l112 lab=DRN_P}
 C {lab_pin.sym} 2000 280 0 0 {name=l113 lab=og_n}
+C {sky130_fd_pr/res_high_po.sym} 2200 250 0 0 {name=RGN W=0.35 L=2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 220 0 0 {name=l116 lab=VOSCG}
 C {lab_pin.sym} 2200 280 0 0 {name=l117 lab=og_n}
 C {lab_pin.sym} 2180 250 0 0 {name=l118 lab=VSS}
