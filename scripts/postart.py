@@ -27,8 +27,19 @@ def free_running(time, value, window=WINDOW):
     return frequency, amplitude
 
 
+def check_operating_point(log):
+    """The start-up is judged from a real operating point. ngspice falls back to a transient op when
+    its DC solution fails, which leaves the pair's gates wherever the ramp put them."""
+    if "Transient op started" in log or "singular matrix" in log:
+        raise measure.MeasureError("the operating point failed, so the start-up is not judged from a DC state")
+
+
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.exists():
+        raise measure.MeasureError(f"{log} is missing")
+    check_operating_point(log.read_text(errors="replace"))
     waves = measure.read_wrdata(folder / "postart.dat")
     time = measure.column(waves, "time")
     across = measure.column(waves, "v(drn_p)") - measure.column(waves, "v(drn_n)")
