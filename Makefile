@@ -65,3 +65,14 @@ test: all
 plots:
 	$(SIM) top --corner tt > /dev/null
 	python3 scripts/plots.py
+
+# Transformer sweep of top at tt (impedance level, turns, secondary MIM), 27 runs of about 50 s; the result goes to runs/
+.PHONY: xfmr-sweep
+xfmr-sweep: all
+	python3 scripts/xfmr_sweep.py > runs/xfmr_sweep.txt
+	cat runs/xfmr_sweep.txt
+
+# Short benches at the crossed corners, about 10 core-minutes; the figures go to runs/crossed_corners.md
+.PHONY: crossed
+crossed: all
+	signoff sim benches/crossed.toml postart top pdown -j 4 --out build/crossed | tee build/crossed.txt
