@@ -26,14 +26,16 @@ CLOCK = 10e-9
 FIRST_LOAD = 55e-9  # the first clock edge after the trim search's last step at 48 ns
 REQUEST_LEAD = 1e-9  # the request changes this long before its clock edge
 WINDOW_PERIODS = 8
-SETTLE = 6.7e-9  # load edge to within 0.02 dB and 0.5 deg, slowest step of one entry at tt and ss_cold (runs/steps_settling.md)
-JUMP_SETTLE = 24.4e-9  # the same after a jump of more than one entry, a part's first entry after the trim included
+# Settling from the load edge to within 0.02 dB and 0.5 deg, slowest at tt and ss_cold, on
+# the core and bias before their redesign (runs/steps_settling.md)
+SETTLE = 6.7e-9  # a step of one entry
+JUMP_SETTLE = 24.4e-9  # a jump of more than one entry, a part's first entry after the trim included
 FACTOR = 1.5  # each window starts at least this many settling times after its load edge
 SETTLED_DB = 0.05  # a window whose amplitude moves by more than half this has not settled
 
 # PARTS
 PART_ENTRIES = 17
-TIME_STEP = "10p"  # figures within 0.005 dB of a 5 ps run at tt (runs/steps_settling.md)
+TIME_STEP = "10p"  # figures within 0.005 dB of a 5 ps run at tt, before the redesign (runs/steps_settling.md)
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open input file|Undefined parameter|Too (few|many) parameters")
 

@@ -41,3 +41,19 @@ def test_a_missing_wake_fails():
     waves["v(en)"][waves["time"] > 400e-9] = 0
     with pytest.raises(measure.MeasureError):
         wake.wake_figures(waves, SUPPLY)
+
+
+def test_each_part_wakes_once_at_its_own_entry():
+    for label, entry in wake.REQUESTS.items():
+        lines = wake.sources(entry, wake.OBSERVED[label])
+        enable = next(line for line in lines if line.startswith("ven"))
+        assert enable.count("{vdd}") == 3  # high for the trim, low, then high once more
+        for bit in range(6):
+            request = next(line for line in lines if line.startswith(f"vreq{bit} "))
+            assert request.rstrip(")").endswith("{vdd}" if entry >> bit & 1 else " 0")
+
+
+def test_one_wake_of_a_part_is_judged_alone():
+    waves = schedule([("mid", 20e-9)])
+    found, longest = wake.wake_figures(waves, SUPPLY, count=1)
+    assert list(found) == ["mid"] and longest == pytest.approx(2.22 * 20e-9, abs=1.2e-9)

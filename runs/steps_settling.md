@@ -1,9 +1,11 @@
 # Steps bench: settling and time step
 
-The runs are `signoff sim signoff/beckonlock.toml steps` on the schematic netlists, with the 51 entries that the present table names in three parts of 17 or 18
-entries, each slot two clock periods (20 ns). The two runs at tt gave each part's first slot
-four clock periods (40 ns) and ran side by side, one part at a time each (STEPS_JOBS=1), on this
-machine while other work shared it. One was at a 5 ps step (STEPS_TIME_STEP=5p, `runs/steps_tt_5ps.txt`), the other at 10 ps
+The runs are `signoff sim signoff/beckonlock.toml steps` on the schematic netlists of the
+core and bias before their redesign (main at f110848). They step the 51 entries that the
+present table names in three parts of 17 or 18 entries, each slot two clock periods (20 ns).
+The two runs at tt gave each part's first slot four clock periods (40 ns) and ran side by side,
+one part at a time each (STEPS_JOBS=1), on this machine while other work shared it. One was at
+a 5 ps step (STEPS_TIME_STEP=5p, `runs/steps_tt_5ps.txt`), the other at 10 ps
 (`runs/steps_tt_10ps.txt`).
 
 ## Settling
@@ -18,7 +20,7 @@ over the last eight drive periods of the slot.
   0.01 dB through their window. That is within the bench's settling check (half of 0.05 dB)
   but not within 0.01 dB.
 - A part's first entry follows the trim at the top entry. Entry 33 settles within 0.02 dB in
-  24.4 ns and entry 16 in 17.8 ns. This sets FIRST_SETTLE, so a part's first slot is 50 ns.
+  24.4 ns and entry 16 in 17.8 ns. This sets JUMP_SETTLE, so a part's first slot is 50 ns.
 
 A third run at ss_cold (`runs/steps_ss_cold_10ps.txt`, 10 ps, first slots of 50 ns, 574 s
 of CPU with one part at a time) gives range_db 31.3545 dB, no bad entry and trim code 2. Its
@@ -46,3 +48,22 @@ window of eight periods (8.9 ns) and the settling do not fit in one 10 ns clock 
 
 The smallest step between adjacent entries is 0.056 dB (45 over 44) in both runs. Every
 figure moves by far less than 0.05 dB, so the bench runs at 10 ps.
+
+## Redesigned core and bias (main at c6d2ba7)
+
+One run at tt and 10 ps on the redesigned netlists, with the same table and entries, two parts
+at a time, stopped with "entry 44 has not settled in its window". Every part had run, and
+`runs/steps_settling_tt_redesign.txt` is `python3 scripts/steps.py --settling` on it. Judged
+over the last eight periods of each slot:
+
+- Entries 1, 3, 5, 7, 9, 12, 14, 16, 18 and 22, with the tail on and few array units, drift by
+  7 to 90 deg across the window, so they are not locked.
+- Entries 25, 27, 29, 33 and 37 drift by 2 to 3 deg and their output still grows by 0.26 to
+  0.50 dB from the window's first half to its second.
+- Many other entries still fall by 0.01 to 0.03 dB from the window's first half to its second
+  (entry 44 by 0.028 dB). At entry 44 the periods of the window spread by more than the
+  0.025 dB that the bench allows about their mean.
+
+The table was picked for the core before its redesign, so these entries are expected to move
+once `make table` is rerun. The slot sizes (SETTLE, JUMP_SETTLE and FACTOR in
+scripts/steps.py) must then be measured again on the new table.

@@ -1,0 +1,54 @@
+# Wake bench: windows and time step
+
+The runs are `signoff sim signoff/beckonlock.toml wake` on the schematic netlists.
+
+## Core and bias before the redesign (main at f110848)
+
+The first run used the bench as it stood, at the 5 ps step of the trim search, with 170 ns
+after each rise of EN (682 ns in all, 391 s of CPU on a quiet machine). Its waveforms were
+judged again with measure.wake_time over windows cut short after each rise, and with
+measure.settling against the last eight periods of the 170 ns window:
+
+| Enable at | Entry | Lock, 170 ns | Lock, 20 to 50 ns | Within 0.1 dB, 1 deg | Within 0.02 dB, 0.2 deg |
+|---|---|---|---|---|---|
+| 92 ns | 63 | 5.56 ns | 5.56 ns | 10.0 ns | 16.7 ns |
+| 302 ns | 31 | 6.67 ns | 6.67 ns | 28.9 ns | 50.0 ns |
+| 512 ns | 0 | 5.56 ns | 5.56 ns | not judged | not judged |
+
+The last wake's fine settling was not judged, because its window ends with the run. The lock
+figure is the same for every window from 20 ns. After the lock, the output of entry 31 still
+moves by more than 0.1 dB until 28.9 ns after the rise, far inside the 1 dB of the row.
+
+A bench that kept EN high for 40 ns after each rise, so that the settled window of eight
+periods started 31 ns after the rise (four times the longest lock of the last four-corner
+record in the README, 7.8 ns at ss_cold), was then run. This second run, still a plain deck at 5 ps
+(`runs/wake_tt_292ns.txt`, 292 ns, 172 s of wall time with other work on the machine), gives
+the same figures: 5.556, 6.667 and 5.556 ns.
+
+A third run of that bench at a 10 ps step (`runs/wake_tt_10ps.txt`, 106 s of CPU)
+gives the same three figures again, so the bench runs at 10 ps.
+
+
+## Redesigned core and bias (main at c6d2ba7)
+
+The shortened bench failed on the redesigned netlists: the output still moved in the settled
+window 40 ns after the first enable. Two runs at 10 ps kept EN high for 400 ns after each rise
+(1372 ns in all), at tt (`runs/wake_tt_redesign_400ns.txt`, 561 s of CPU) and at ss_cold
+(`runs/wake_ss_cold_redesign_400ns.txt`, 509 s). Their waveforms were judged again over windows
+cut short after each rise:
+
+| Corner | Entry | 130 ns | 170 ns | 200 ns | 250 ns | 300 ns | 350 ns | 400 ns |
+|---|---|---|---|---|---|---|---|---|
+| tt | 63 | 66.7 | 73.3 | 75.6 | 77.8 | 77.8 | 78.9 | 78.9 |
+| tt | 31 | 70.0 | 72.2 | 72.2 | 73.3 | 73.3 | 73.3 | 73.3 |
+| tt | 0 | 57.8 | 57.8 | 57.8 | 57.8 | 57.8 | 57.8 | 57.8 |
+| ss_cold | 63 | 68.9 | 81.1 | 88.9 | 96.7 | 98.9 | 100.0 | 100.0 |
+| ss_cold | 31 | 82.2 | 106.7 | 104.4 | 100.0 | 98.9 | 97.8 | 97.8 |
+| ss_cold | 0 | 65.6 | 65.6 | 65.6 | 65.6 | 65.6 | 65.6 | 65.6 |
+
+The lock times are in ns. The output creeps for a few hundred nanoseconds after the lock, so a
+short window takes a value that is not yet settled, and at entries 63 and 31 the figure moves
+until the window is about 350 ns long. At entry 0 it holds from 130 ns. The row is met (100 ns
+at ss_cold against 150 ns), but the bench needs EN high for 350 ns after the first two rises
+and 170 ns after the third. The three enables therefore run as three ngspice processes, of
+442, 442 and 262 ns.
