@@ -96,3 +96,73 @@ testbenches run during design.
        is counted. The bias opens its diode link in power-down, so the pin draws nothing and
        rises to the supply, and each wake starts from there.
      - ``pdown`` (the pin's current is in i_pd_ua) and ``wake``.
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed by reading its netlists and runs, and the changed plan
+was read once more against the worst corner. R3 to R10 keep that numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3
+     - At tt, code 0, full tail, a 5 mA kick into DRN_P died away. VOSCG near threshold
+       held the tail node at 28 mV, every tail unit was in triode and the pair drew 0.41 mA.
+     - high
+     - 480/0.5 pair in an isolated p-well on the tail node, 29 um coupling MIMs (gate gets
+       0.67 of the opposite drain), thick tail units switched at their gates, VOSCG from a
+       replica device at full-tail density lifted by a triode nfet. Loop gain 2.2 at ss_cold
+       (gm 28.7 mS at the balanced point, 234 ohm across the drains).
+     - ``postart`` (po_start) at every corner, with the free-running frequency and the tail
+       units' spare saturation voltage; ``make crossed`` at seven crossed corners.
+   * - R4
+     - Python programs wrote the three leaf schematics and held their sizes.
+     - medium
+     - The generators, their test and the ``schematics`` target are gone. The ``.sch``
+       files are the sources, with each size's reason beside its device.
+     - Read in review; no program in the project writes a ``.sch`` file.
+   * - R5
+     - ``steps`` (51 entries at 20 ns) passed signoff's 30-minute limit on another machine,
+       so ``.ci/run`` failed there.
+     - high
+     - See the CPU table in the README.
+     - ``.ci/run`` on a clean clone, with each bench's CPU time recorded.
+   * - R6
+     - At ff_hot the driver's first-stage NOR middle node reached 2.1 V when EN fell as
+       RFIN_N rose.
+     - medium
+     - See ``runs/stress_attempts.md``.
+     - ``stress`` at ff_hot.
+   * - R7
+     - The gate bias that a W = 40 um pair with its body on VSS needs (about 2.6 V) lies above
+       what the bias can give from VDDD.
+     - high
+     - Headroom worked back from ss_cold at 1.62 V: VOSCG is 1.30 V there against a ceiling of
+       1.37 V, and the tail units keep 0.17 V above their Vdsat while the pair oscillates.
+     - ``postart`` prints VOSCG and tail_spare_v at every corner.
+   * - R8
+     - The pair could not start (loop gain about 0.45), and the plan's swing formula was
+       twice too high.
+     - high
+     - gm and the gate divider sized for a loop gain of 2.2 at ss_cold. The swing follows
+       (2/pi) I_T R_diff: 0.63 V measured at ss_cold for 4.5 mA and 234 ohm.
+     - ``postart`` at every corner.
+   * - R9
+     - When EN falls at the top entry, the pair charges the tail node to about 2 V as a
+       source follower, across thin tail switches.
+     - medium
+     - No switch sits in the tail stack. The four thick tail units are switched at their
+       gates by small thin devices that see only VTAIL and the rails.
+     - ``stress`` with EN falling at the top entry and a step from full tail to tail 0.
+   * - R10
+     - CI was budgeted at a quarter of the measured simulation cost.
+     - medium
+     - See the CPU table in the README.
+     - The per-bench times in the README.

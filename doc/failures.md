@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in. All figures are from the schematic. Those under core, driver and bias come from block testbenches with ideal stand-ins for the neighbouring blocks, run during design and not kept in the repository; those under the whole PA come from the `stress` bench at ff_hot.
+Each entry is a failure met while designing, with its cause and the fix that went in. All figures are from the schematic. Those under core, driver and bias in the first cut come from block testbenches with ideal stand-ins for the neighbouring blocks, run during design and not kept in the repository; those under the whole PA come from the `stress` bench at ff_hot. Those under the power oscillator come from the `postart` and `top` benches and the `make crossed` run, each named beside its figure.
 
 ## Core and transformer
 
@@ -10,6 +10,14 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Trim switches too small.** Switches of 5 to 20 um had an on-resistance close to the MIM pair's reactance, the switch nodes pumped to about 1.2 V and the switches never turned on, so the trim spanned 4.4 % of f0. Switches of 57, 112 and 225 um now span 12.6 %.
 - **Tail node undershoot.** The tail node dipped to -25 mV when both oscillator gates fell, which put 2.00 V (50 ps average) on a tail switch at ff_hot. A 15 x 15 um MIM on the tail node holds the dip to -4.5 mV.
 - **Off trim node at ff_hot.** An off trim node followed about 0.84 of its drain plus junction pumping, so |Vgs| of its switch reached 4.97 V at TRIM = 000. The larger trim switch adds node capacitance, and the worst |Vgs| is now 4.56 V.
+
+## Power oscillator
+
+- **The pair never started.** VOSCG (0.965 V) from a replica near threshold held the tail node at 28 mV, every tail unit sat in triode, and the pair drew 0.41 mA against the 8 mA the tail was set for. A 40 um pair with its body on VSS would have needed about 2.6 V of gate bias. The pair is now 480/0.5 in an isolated p-well with its body on the tail node, VOSCG comes from a replica device at full-tail density, and the tail units are thick and switched at their gates, so no switch sits in the stack.
+- **Too little of the drain reached the gates.** With a 17 um coupling MIM against the pair's gate capacitance, the gate followed only 0.33 of the opposite drain, and the oscillator settled at 0.64 V at tt and 0.25 V at ss_cold (`postart`). A 29 um MIM with no gate-to-ground MIM gives 0.67, and the loop gain at ss_cold is 2.2.
+- **The trim could not centre the tank.** The pair and its coupling MIMs add about 0.5 pF to each drain, so the trim search ended at 000 with the phase still 11 degrees off at tt, and the drains stepped from 2.4 V as their switches closed (`top`, first transformer). Lowering the secondary MIM alone centred the tank but cost up to 6 points of drain efficiency. The transformer now runs at 0.75 of its first impedance level, with 2.16:1 and a 46 um secondary MIM, and the search lands on 100 at tt (`make xfmr-sweep`, runs/xfmr_sweep.txt).
+- **The gate resistors were lost in a schematic edit.** Removing the gate-to-ground MIMs also removed the two gate resistors, so the gates had no DC path. The operating point failed with a singular matrix at og_p, ngspice fell back to a transient op, and `postart` passed at tt on whatever gate bias that left. The crossed corner ff with resistors and capacitors high at -40 C showed it, where the pair did not start. The resistors are back, and `postart` now refuses a run whose operating point failed.
+- **A resistor lift starved the tail at hot, slow corners.** The replica's source was first lifted by a poly resistor, whose drop falls with both the replica current and the sheet resistance. At ss with resistors low at 85 C the tail units sat at their Vdsat and the swing was 0.43 V (`make crossed`). A triode nfet now does the lift, and its resistance rises where the replica current falls.
 
 ## Driver
 
