@@ -26,10 +26,14 @@ build/rtl/amp_ctrl.vvp: $(RTL)
 		rtl/amp_ctrl_cosim.sv rtl/amp_ctrl.sv $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
 
 # STRESS PROBES
+# The PA's stress benches share one list, since each instantiates pa_top as xpa.
 build/stress_probes.spice: $(NETLISTS) spice/pa_top.spice benches/stress.sp scripts/stress.py
 	python3 scripts/stress.py probes $@
 
-netlist: build/stress_probes.spice
+build/stress_drv_probes.spice: $(NETLISTS) benches/stress_drv.sp scripts/stress.py
+	python3 scripts/stress.py probes $@ benches/stress_drv.sp
+
+netlist: build/stress_probes.spice build/stress_drv_probes.spice
 
 # TARGETS
 CORNERS ?= tt
