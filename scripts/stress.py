@@ -160,6 +160,16 @@ def margins(devices, waves):
     return thin_margin, thick_margin, mim_margin
 
 
+def thin_margin(devices, waves):
+    """Smallest thin-device margin of the given devices, with the name of the worst."""
+    time = waves["time"]
+    pairs = []
+    for path, _, nodes in devices:
+        volts = [np.zeros_like(time) if name == "0" else waves[name] for name in nodes]
+        pairs += [(f"{path} {'dgsb'[a]}{'dgsb'[b]}", volts[a] - volts[b]) for a, b in ((0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3))]
+    return measure.worst_margin(time, pairs, THIN_RATING, THIN_AVERAGE)
+
+
 def main(argv):
     if argv[:1] == ["probes"] and len(argv) in (2, 3):
         nodes = sorted({name for _, _, names in design(*argv[2:]) for name in names if name != "0"})
@@ -172,13 +182,20 @@ def main(argv):
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         cells = folder / "cells.spice"
         devices = design(*argv[1:], cells_text=cells.read_text() if cells.exists() else None)
-        thin, thick, mim = margins(devices, read_raw(folder / "stress.raw"))
+        waves = read_raw(folder / "stress.raw")
+        thin, thick, mim = margins(devices, waves)
         print(f"v_margin_thin_v = {thin[0]:.4f}")
         print(f"v_margin_thick_v = {thick[0]:.4f}")
         print(f"v_margin_mim_v = {mim[0]:.4f}")
         print(f"v_margin_v = {min(thin[0], thick[0], mim[0]):.4f}")
         for label, (margin, where) in (("thin", thin), ("thick", thick), ("MIM", mim)):
             print(f"worst {label}: {where} ({margin:.4f} V)")
+
+        # Thin margin of each instance, so a block is judged by its own nodes
+        for instance in sorted({path.rsplit(".", 1)[0] for path, model, _ in devices if model in THIN}):
+            own = [device for device in devices if device[1] in THIN and device[0].rsplit(".", 1)[0] == instance]
+            margin, where = thin_margin(own, waves)
+            print(f"worst thin in {instance}: {where} ({margin:.4f} V)")
     else:
         sys.exit(__doc__)
 

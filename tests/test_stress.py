@@ -75,3 +75,119 @@ def test_unsaved_node_fails():
     del data["s2"]
     with pytest.raises(measure.MeasureError):
         stress.margins(devices(), data)
+
+
+# DECKS AND BLOCK BENCHES
+
+CELLS = """
+.subckt drv in out vdd vss
+xm1 out in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=1
+xm2 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.18 W=2
+.ends drv
+.subckt pa_core drn gate vss
+xm3 drn gate vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=10
+xc1 drn vss sky130_fd_pr__cap_mim_m3_1 W=8 L=8
+.ends pa_core
+.subckt bias vdd vss
+.ends bias
+"""
+
+DECK = """block deck
+xdrv rfin gate
++ vddd 0 drv
+xcore drn gate 0 pa_core
+rload drn vddd 100
+.end
+"""
+
+
+def block_deck(tmp_path, text=DECK):
+    path = tmp_path / "deck.sp"
+    path.write_text(text)
+    return str(path)
+
+
+def test_deck_instances_reads_continued_lines():
+    assert stress.deck_instances(DECK) == [("xdrv", "drv", ["rfin", "gate", "vddd", "0"]), ("xcore", "pa_core", ["drn", "gate", "0"])]
+
+
+def test_block_deck_walks_each_instance(tmp_path):
+    devices = stress.design(block_deck(tmp_path), cells_text=CELLS)
+    assert ("xdrv.xm2", "pfet_01v8", ["gate", "rfin", "vddd", "vddd"]) in devices
+    assert ("xcore.xc1", "cap_mim_m3_1", ["drn", "0"]) in devices
+    assert len(devices) == 4
+
+
+def test_deck_without_a_block_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        stress.design(block_deck(tmp_path, "empty deck\nrload a 0 100\n.end\n"), cells_text=CELLS)
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        stress.design(str(tmp_path / "none.sp"), cells_text=CELLS)
+
+
+def test_deck_with_a_block_the_netlists_lack_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        stress.design(block_deck(tmp_path), cells_text=CELLS.replace(".subckt drv", ".subckt other"))
+
+
+# MOVING AVERAGE
+
+def test_short_overshoot_counts_by_its_average():
+    time = np.arange(0, 1e-9, 1e-12)
+    drain = np.full_like(time, 1.98)
+    drain[(time >= 400e-12) & (time < 430e-12)] = 2.18
+    devices = [("x.m1", "nfet_01v8", ["d", "0", "0", "0"]), ("x.m2", "nfet_g5v0d10v5", ["d", "0", "0", "0"]),
+               ("x.c1", "cap_mim_m3_1", ["d", "0"])]
+    thin, _, _ = stress.margins(devices, {"time": time, "d": drain})
+    assert thin[0] == pytest.approx(1.98 - (1.98 + 0.2 * 30 / 50), abs=2e-3)
+
+
+def test_sustained_overshoot_counts_in_full():
+    time = np.arange(0, 1e-9, 1e-12)
+    drain = np.where(time >= 400e-12, 2.08, 1.98)
+    devices = [("x.m1", "nfet_01v8", ["d", "0", "0", "0"]), ("x.m2", "nfet_g5v0d10v5", ["d", "0", "0", "0"]),
+               ("x.c1", "cap_mim_m3_1", ["d", "0"])]
+    thin, _, _ = stress.margins(devices, {"time": time, "d": drain})
+    assert thin == (pytest.approx(-0.1), "x.m1 db")
+
+
+# MARGINS COMMAND
+
+def test_margins_command_prints_the_known_figures(tmp_path, monkeypatch, capsys):
+    deck = block_deck(tmp_path)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    time = np.linspace(0, 1e-9, 101)
+    level = lambda value: np.full_like(time, value)  # noqa: E731
+    names = ["time", "v(rfin)", "v(gate)", "v(vddd)", "v(drn)"]
+    raw_file(tmp_path / "stress.raw", names, [time, level(0.5), level(1.9), level(1.98), level(4.0)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    stress.main(["margins", deck])
+    output = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert "worst thin in xdrv: xdrv.xm1 db (0.0800 V)" in output
+    assert float(printed["v_margin_thin_v"]) == pytest.approx(0.08)
+    assert float(printed["v_margin_thick_v"]) == pytest.approx(5.0 - 1.9)
+    assert float(printed["v_margin_mim_v"]) == pytest.approx(1.0)
+    assert float(printed["v_margin_v"]) == pytest.approx(0.08)
+
+
+def test_margins_command_fails_on_a_garbled_raw_file(tmp_path, monkeypatch):
+    deck = block_deck(tmp_path)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    (tmp_path / "stress.raw").write_bytes(b"Title: stress\nNo. Variables: x\nBinary:\n" + bytes(64))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        stress.main(["margins", deck])
+
+
+def test_margins_command_fails_on_an_unsaved_node(tmp_path, monkeypatch):
+    deck = block_deck(tmp_path)
+    (tmp_path / "cells.spice").write_text(CELLS)
+    time = np.linspace(0, 1e-9, 11)
+    raw_file(tmp_path / "stress.raw", ["time", "v(rfin)", "v(gate)"], [time, time, time])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        stress.main(["margins", deck])
