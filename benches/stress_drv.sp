@@ -35,10 +35,12 @@ xdrv rfin_p rfin_n en a5 a4 a3 a2 a1 a0 gp5 gp4 gp3 gp2 gp1 gp0 gn5 gn4 gn3 gn2 
 
 * GATE LOADS
 * The core's own switch array with its cascodes, drains on 125 ohm to VDDPA, tail off,
-* trim at its middle code, and the wire loads of pa_top.
+* trim at its middle code, and the wire loads of pa_top. The bias lines sit near their
+* working levels, so the core's own devices stay inside their ratings.
 xcore drn_p drn_n gp5 gp4 gp3 gp2 gp1 gp0 gn5 gn4 gn3 gn2 gn1 gn0 0 0 0 0 vddc 0 0
-+ vcasc 0 0 vddpa vddc 0 pa_core
++ vcasc vbias vbias vddpa vddc 0 pa_core
 vcasc vcasc 0 {vdd}
+vbias vbias 0 {vdd/2}
 rdrn_p drn_p vddpa 125
 rdrn_n drn_n vddpa 125
 cw_gp5 gp5 0 74f
