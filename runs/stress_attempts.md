@@ -1,20 +1,44 @@
 # Stress row: recorded attempts
 
-Each attempt is one `signoff sim signoff/beckonlock.toml stress --corner ff_hot` run on the
-schematic (ff, 1.98 V, 85 C), after the change named. The figure is v_margin_v, the smallest
-margin of any device voltage to its rating; thin devices are judged on a 50 ps moving average.
+Each attempt is one `signoff sim signoff/beckonlock.toml BENCH --corner CORNER` run on the
+schematic, after the change named. The figure is v_margin_v, the smallest margin of any device
+voltage to its rating; thin devices are judged on a 50 ps moving average. Attempts 0 to 6 ran
+the single `stress` bench of that time (272 ns: entries 31, 0 and 63, EN falling at three
+drive phases, trim at 000 and 111). From attempt 7 the driver also runs alone (`stress_drv`: the
+driver on the core's switch array with EN falling and rising at twelve drive phases, 108 ns),
+and from attempt 17 the PA benches are split by event (`stress`, `stress_steps`, `stress_trim`).
+Where a run's worst device lies outside the driver, the driver's own worst is given too.
 
-| Attempt | Change | v_margin_v | Worst device |
-|---|---|---|---|
-| 0 | first cut | -0.403 V | bias VCASC clamp (thin), drain to bulk: VCASC rides up to 2.38 V with the drains' even mode when EN falls |
-| 1 | VCASC pass switch and clamp made g5v0d10v5 | -0.280 V | driver segment NAND, top nfet drain to source: the stack's middle node floats to -0.28 V when EN falls |
-| 2 | middle nodes of the first stage and the segment NANDs held by a device gated from EN; 0.45 pF on the bias's VOSCG mirror gate | -0.287 V | segment NAND of an unused segment (A low) in operation: its middle node still floats |
-| 3 | segment NAND holds gated by the segment's own disable | -0.130 V | first-stage NAND as EN falls; reading the waveforms showed that the hold then fights the running input whenever the input device is on |
-| 4 | enable devices moved next to the outputs and the running inputs to the rail end, so a hold never meets an on input device (the generator ran without the driver's size table here) | -0.241 V | driver's ENB node, kicked by the stack outputs through the enable devices |
-| 5 | driver's size table restored, stronger EN, ENB and segment-enable drivers | -0.325 V | first-stage NOR middle node, pushed to 2.32 V when EN falls as RFIN_N rises; its 0.42 um hold is too slow |
-| 6 | holds widened (2 um nfet, 4 um pfet) | -0.115 V | first-stage NOR hold pfet, drain to gate: the middle node still reaches about 2.1 V for a few tens of picoseconds when EN falls as RFIN_N rises |
+| Attempt | Bench | Corner | Change | v_margin_v | Worst device |
+|---|---|---|---|---|---|
+| 0 | `stress` | ff_hot | first cut | -0.403 V | bias VCASC clamp (thin), drain to bulk: VCASC rides up to 2.38 V with the drains' even mode when EN falls |
+| 1 | `stress` | ff_hot | VCASC pass switch and clamp made g5v0d10v5 | -0.280 V | driver segment NAND, top nfet drain to source: the stack's middle node floats to -0.28 V when EN falls |
+| 2 | `stress` | ff_hot | middle nodes of the first stage and the segment NANDs held by a device gated from EN; 0.45 pF on the bias's VOSCG mirror gate | -0.287 V | segment NAND of an unused segment (A low) in operation: its middle node still floats |
+| 3 | `stress` | ff_hot | segment NAND holds gated by the segment's own disable | -0.130 V | first-stage NAND as EN falls; reading the waveforms showed that the hold then fights the running input whenever the input device is on |
+| 4 | `stress` | ff_hot | enable devices moved next to the outputs and the running inputs to the rail end, so a hold never meets an on input device (the generator ran without the driver's size table here) | -0.241 V | driver's ENB node, kicked by the stack outputs through the enable devices |
+| 5 | `stress` | ff_hot | driver's size table restored, stronger EN, ENB and segment-enable drivers | -0.325 V | first-stage NOR middle node, pushed to 2.32 V when EN falls as RFIN_N rises; its 0.42 um hold is too slow |
+| 6 | `stress` | ff_hot | holds widened (2 um nfet, 4 um pfet) | -0.115 V | first-stage NOR hold pfet, drain to gate: the middle node still reaches about 2.1 V for a few tens of picoseconds when EN falls as RFIN_N rises |
+| 7 | `stress_drv` | ff_hot | none: attempt 6's driver alone, EN at twelve drive phases | -0.135 V | first-stage NOR enable pfet, drain to source, as EN rises; the segment NANDs reach -0.11 V where an entry's A edge meets P2's edge |
+| 8 | `stress_drv` | ff_hot | EN and every segment enable (A AND EN) sampled on the falling edge of RFIN_P by transmission-gate flops clocked from RFIN_P and RFIN_N | -0.131 V, not valid | the sampler's outputs were inverted, so the chain ran in power-down (5.2 mA) and parked when enabled |
+| 9 | `stress_drv` | ff_hot | sampler polarity corrected | -0.144 V | segment 5 NAND: the sampler's delay equals the chain's, so the enables still switched on P2's edges; the latch nodes were kicked to 2.05 V because their gates' nfet and pfet widths differed |
+| 10 | `stress_drv` | ff_hot | equal nfet and pfet widths in the sampler's gates; an L=1 inverter pair after each sampler for delay | -0.350 V | the L=1 pair's outputs, kicked 0.35 V past the rail by their own input edges |
+| 11 | `stress_drv` | ff_hot | delay from one small inverter on a 2 x 2 um gate capacitor instead | -0.071 V | first-stage NOR hold: RFIN_N's edge lifts the held node in power-down; the sampler's nodes -0.065 V, EDB -0.067 V |
+| 12 | `stress_drv` | ff_hot | running inputs moved next to the outputs, enables to the rail end, holds removed | -0.260 V | first-stage NOR and segment NANDs: the enable's own edge pushed the now floating middle node past the rail (segment NAND node at -0.25 V); reverted |
+| 13 | `stress` | ff_hot | none: attempt 6's design again, to list the devices behind the worst | -0.115 V | first-stage NOR hold as in attempt 6; next come the bias at start-up (-0.095 V), ordinary driver edges at the segment NAND outputs and the final inverters (-0.05 V) and the tail switches (-0.058 V) |
+| 14 | `stress_drv` | ff_hot | attempt 11 with an 8 um NOR hold and 1 x 1 um gate capacitors on EDB and on the samplers' master inverter outputs | -0.063 V | segment 5 hold as its enable edge meets P2's falling edge; ENSB kicked by N1 through the 9.6 um NOR enable |
+| 15 | `stress_drv` | ff_hot | delay capacitors 1 x 1 um, capacitors on the keeper outputs, 4 um ENSB pull-down, 4 um holds | -0.059 V | first edge after the operating point (0.07 ns); the 4 um segment holds kick their nodes as they let go (-0.059 V) |
+| 16 | `stress_drv` | ff_hot | holds back to 2 um | -0.059 V | segment 5 hold as P2 falls with the segment still off; top code in steady operation -0.054 V, power-down -0.045 V, first edge -0.056 V (tt +0.087 V, ss_cold +0.200 V) |
+| 17 | `stress` | ff_hot | attempt 16 in the whole PA with the new core and bias; benches split by event, `stress` now EN at three drive phases and the step from full tail to tail 0 | -0.198 V | core tail unit's pfet gate XMTP0, source to bulk; the driver's own worst -0.056 V (bias -0.139 V) |
+| 18 | `stress_steps` | ff_hot | as attempt 17 | -0.128 V | core XMTP1, source to bulk; driver -0.056 V |
+| 19 | `stress_trim` | ff_hot | as attempt 17 | -0.056 V | not read before the run's folder was reused by attempt 23 |
+| 20 | `stress_drv` | ff_hot | enable inverters of segments 4 and 5 at 10.4/4.0 and 20.8/8.0, segment delay capacitors 1.5 x 1.5 um, so each segment enable edge ends before the next drive edge | -0.236 V | core XMTP0 with its tail off; the driver's own worst -0.060 V (segment 5 hold as P2 falls), steady operation -0.054 V |
+| 21 | `stress` | ff_hot | attempt 20 in the whole PA | -0.206 V | core XMTP0, source to bulk; driver -0.057 V (segment 5 enabling after EN rises, 0.003 V below its steady operation) |
+| 22 | `stress_steps` | ff_hot | as attempt 21 | -0.124 V | core XMTP1, source to bulk; driver -0.057 V |
+| 23 | `stress_trim` | ff_hot | as attempt 21 | -0.057 V | driver's segment 5 hold as the segment is first enabled at start-up; core -0.049 V, bias -0.005 V |
 
-The row stays open at -0.115 V. The remaining overshoots all come from the driver's first
-stage and enable nets at the instant EN switches while the drive runs. A next attempt would
-retime EN inside the driver (a synchronous park on the drive's own edge) rather than add
-holds.
+The enable path no longer sets the driver's figure. With EN and the segment enables sampled
+on the drive's edge, every EN event in the whole PA stays within 3 mV of the driver's steady
+operation at the top entry. What remains in the driver is ordinary: at 1.98 V the Miller kick
+of an ordinary edge (the segment NAND outputs, the final inverters' inputs, a disabled segment's
+held node as P2 falls) averages 0.04 to 0.06 V past the rail over 50 ps, and so does the first
+edge after the operating point. The row's worst is now the new core's tail units and the bias.
