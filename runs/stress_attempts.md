@@ -35,10 +35,21 @@ Where a run's worst device lies outside the driver, the driver's own worst is gi
 | 21 | `stress` | ff_hot | attempt 20 in the whole PA | -0.206 V | core XMTP0, source to bulk; driver -0.057 V (segment 5 enabling after EN rises, 0.003 V below its steady operation) |
 | 22 | `stress_steps` | ff_hot | as attempt 21 | -0.124 V | core XMTP1, source to bulk; driver -0.057 V |
 | 23 | `stress_trim` | ff_hot | as attempt 21 | -0.057 V | driver's segment 5 hold as the segment is first enabled at start-up; core -0.049 V, bias -0.005 V |
+| 24 | `stress` | ff_hot | attempt 20 with the new transformer | -0.208 V | core XMTP0, source to bulk; driver -0.057 V |
+| 25 | `stress_steps` | ff_hot | as attempt 24 | -0.117 V | core XMTP1, source to bulk; driver -0.057 V |
+| 26 | `stress_trim` | ff_hot | as attempt 24 | -0.057 V | driver's segment 5 hold at its first enable; core -0.050 V (switch gate), bias -0.005 V |
+| 27 | `stress_drv` | ff_hot | keepers straight onto the samplers' storage nodes (no keeper gates, L=0.5), MIM capacitors for the loads | not valid | the slave's keeper outheld the data gate, so ENS stayed high in power-down (842 uA) |
+| 28 | `stress_drv` | ff_hot | those keepers at L=2 | -0.223 V | first-stage NOR enable pfet: the master's node was kicked to 2.18 V as its gate closed and the weak keeper held it there, and the slow slave skewed ENS against ENSB, so the NOR's held node was pushed to 2.21 V; the gated keepers were restored |
+| 29 | `stress_drv` | ff_hot | attempt 20 with MIM capacitors (2 x 2 um, 3 x 3 um for the segment delays) in place of the MOS capacitors | -0.182 V | core XMTP0 with its tail off; the driver's own worst -0.061 V (segment 5 hold as P2 falls), steady operation -0.054 V |
+| 30 | `stress` | ff_hot | attempt 29 in the whole PA | -0.208 V | core XMTP0, source to bulk; driver -0.061 V, at segment 5's first enable after start-up and after EN rises; bias -0.138 V |
+| 31 | `stress_steps` | ff_hot | as attempt 30 | -0.118 V | core XMTP1, source to bulk; driver -0.061 V |
+| 32 | `stress_trim` | ff_hot | as attempt 30 | -0.061 V | driver's segment 5 hold at its first enable; core -0.050 V, bias -0.005 V |
 
 The enable path no longer sets the driver's figure. With EN and the segment enables sampled
-on the drive's edge, every EN event in the whole PA stays within 3 mV of the driver's steady
-operation at the top entry. What remains in the driver is ordinary: at 1.98 V the Miller kick
-of an ordinary edge (the segment NAND outputs, the final inverters' inputs, a disabled segment's
-held node as P2 falls) averages 0.04 to 0.06 V past the rail over 50 ps, and so does the first
-edge after the operating point. The row's worst is now the new core's tail units and the bias.
+on the drive's edge, the driver's worst in the whole PA (attempts 30 to 32) is -0.061 V, where
+segment 5 is enabled as P2 falls, against -0.054 V in steady operation at the top entry and
+-0.115 V before. What remains in the driver is ordinary: at 1.98 V the Miller kick of an
+ordinary edge (the segment NAND outputs, the final inverters' inputs, the NOR's middle node, a
+disabled segment's held node as P2 falls) averages 0.04 to 0.06 V past the rail over 50 ps, and
+so does the first edge after the operating point. The row's worst is now the new core's tail
+units and the bias.
