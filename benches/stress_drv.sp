@@ -65,9 +65,10 @@ tran 5p 108n 0 5p
 let supply = v(vddd)[0]
 let fdrive = 900e6
 
-* Drive power and overlap at the top code, whole periods
-let run_start = 2n
-let run_stop = run_start + 7/fdrive
+* Drive power and overlap at the top code, whole periods. The enables take up to two
+* drive periods to pass the samplers at ss_cold, so the window starts at 4 ns.
+let run_start = 4n
+let run_stop = run_start + 5/fdrive
 meas tran run_idd avg i(vddd) from=$&run_start to=$&run_stop
 let pdrv_mw = -1e3*supply*run_idd
 let upper_5 = (v(gp5) + v(gn5) + abs(v(gp5) - v(gn5)))/2
