@@ -44,9 +44,12 @@ Where a run's worst device lies outside the driver, the driver's own worst is gi
 | 30 | `stress` | ff_hot | attempt 29 in the whole PA | -0.208 V | core XMTP0, source to bulk; driver -0.061 V, at segment 5's first enable after start-up and after EN rises; bias -0.138 V |
 | 31 | `stress_steps` | ff_hot | as attempt 30 | -0.118 V | core XMTP1, source to bulk; driver -0.061 V |
 | 32 | `stress_trim` | ff_hot | as attempt 30 | -0.061 V | driver's segment 5 hold at its first enable; core -0.050 V, bias -0.005 V |
+| 33 | `stress` | ff_hot | attempt 29's driver with the core and bias of commit 7680af6 | -0.618 V | bias XMOSCCL, drain to gate, at start-up (1.5 ns); core XMTP0 -0.365 V at start-up; driver -0.061 V |
+| 34 | `stress_steps` | ff_hot | as attempt 33 | -0.618 V | bias XMOSCCL at start-up; core -0.365 V; driver -0.061 V |
+| 35 | `stress_trim` | ff_hot | as attempt 33 | -0.618 V | bias XMOSCCL at start-up; core -0.365 V; driver -0.061 V |
 
 The enable path no longer sets the driver's figure. With EN and the segment enables sampled
-on the drive's edge, the driver's worst in the whole PA (attempts 30 to 32) is -0.061 V, where
+on the drive's edge, the driver's worst in the whole PA (attempts 30 to 35) is -0.061 V, where
 segment 5 is enabled as P2 falls, against -0.054 V in steady operation at the top entry and
 -0.115 V before. What remains in the driver is ordinary: at 1.98 V the Miller kick of an
 ordinary edge (the segment NAND outputs, the final inverters' inputs, the NOR's middle node, a
