@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
 """Device voltage stress of the PA: the probe list for the stress bench, and the margins from its waveforms.
 
-    stress.py probes OUT      writes the save cards for every net of drv, pa_core and bias
-    stress.py margins         prints v_margin_v and the thin, thick and MIM margins from $SIGNOFF_DIR/stress.raw
+    stress.py probes OUT [DECK]    writes the save cards for every net of the blocks that DECK instantiates
+    stress.py margins [DECK]       prints v_margin_v and the thin, thick and MIM margins from $SIGNOFF_DIR/stress.raw
+
+DECK defaults to benches/stress.sp. Every PA stress bench instantiates pa_top as xpa, so they share one probe list.
 """
 
 import os
@@ -50,37 +52,53 @@ def subcircuits(text):
     return found
 
 
-def instances(circuits, top_ports):
-    """Every kit device under xpa (pa_top), as (path, model, [top-level node names])."""
+def instances(circuits, model, name, top_nodes):
+    """Every kit device under one instance of the deck, as (path, model, [top-level node names])."""
     devices = []
 
-    def walk(name, path, nodes):
-        ports, elements = circuits[name]
+    def walk(model, path, nodes):
+        ports, elements = circuits[model]
         mapping = dict(zip(ports, nodes))
         for words in elements:
-            child, model = words[0], words[-1]
+            child, inner = words[0], words[-1]
             here = [mapping.get(net, f"{path}.{net}" if net not in ("0", "gnd") else "0") for net in words[1:-1]]
-            if model.startswith("sky130_fd_pr__"):
-                devices.append((f"{path}.{child}", model.removeprefix("sky130_fd_pr__"), here))
-            elif model in circuits and (model in BLOCKS or model.startswith("pa_")):
-                walk(model, f"{path}.{child}", here)
+            if inner.startswith("sky130_fd_pr__"):
+                devices.append((f"{path}.{child}", inner.removeprefix("sky130_fd_pr__"), here))
+            elif inner in circuits and (inner in BLOCKS or inner.startswith("pa_")):
+                walk(inner, f"{path}.{child}", here)
 
-    walk("pa_top", "xpa", top_ports)
+    walk(model, name, top_nodes)
     return devices
 
 
-def design(cells_text=None):
+def deck_instances(deck_text):
+    """(name, model, [nodes]) of every pa_top or block instance in a deck."""
+    found = []
+    for line in re.sub(r"\n\+", " ", deck_text).splitlines():
+        words = [word.lower() for word in line.split() if "=" not in word]
+        if len(words) > 2 and words[0].startswith("x") and (words[-1] == "pa_top" or words[-1] in BLOCKS):
+            found.append((words[0], words[-1], words[1:-1]))
+    return found
+
+
+def design(deck="benches/stress.sp", cells_text=None):
     texts = [(ROOT / "spice/pa_top.spice").read_text()]
     texts.append(cells_text if cells_text is not None else "\n".join((ROOT / f"build/xschem/{block}.spice").read_text() for block in BLOCKS))
     circuits = subcircuits("\n".join(texts))
-    missing = [name for name in ("pa_top", "pa_analog", *BLOCKS) if name not in circuits]
+    path = ROOT / deck
+    if not path.exists():
+        raise measure.MeasureError(f"{deck} is missing")
+    tops = deck_instances(path.read_text())
+    if not tops:
+        raise measure.MeasureError(f"{deck} has no instance of pa_top or of {', '.join(BLOCKS)}")
+    needed = {"pa_top", "pa_analog", *BLOCKS} if any(model == "pa_top" for _, model, _ in tops) else {model for _, model, _ in tops}
+    missing = sorted(name for name in needed if name not in circuits)
     if missing:
         raise measure.MeasureError(f"no subcircuit {', '.join(missing)}")
-    deck = (ROOT / "benches/stress.sp").read_text()
-    line = re.search(r"(?ms)^xpa\s(.*?)\spa_top\s*$", re.sub(r"\n\+", " ", deck))
-    if not line:
-        raise measure.MeasureError("benches/stress.sp has no xpa instance of pa_top")
-    return instances(circuits, [word.lower() for word in line[1].split()])
+    devices = []
+    for name, model, nodes in tops:
+        devices += instances(circuits, model, name, nodes)
+    return devices
 
 
 # RAW FILES
@@ -142,25 +160,42 @@ def margins(devices, waves):
     return thin_margin, thick_margin, mim_margin
 
 
+def thin_margin(devices, waves):
+    """Smallest thin-device margin of the given devices, with the name of the worst."""
+    time = waves["time"]
+    pairs = []
+    for path, _, nodes in devices:
+        volts = [np.zeros_like(time) if name == "0" else waves[name] for name in nodes]
+        pairs += [(f"{path} {'dgsb'[a]}{'dgsb'[b]}", volts[a] - volts[b]) for a, b in ((0, 1), (0, 2), (0, 3), (1, 2), (1, 3), (2, 3))]
+    return measure.worst_margin(time, pairs, THIN_RATING, THIN_AVERAGE)
+
+
 def main(argv):
-    if argv[:1] == ["probes"] and len(argv) == 2:
-        nodes = sorted({name for _, _, names in design() for name in names if name != "0"})
+    if argv[:1] == ["probes"] and len(argv) in (2, 3):
+        nodes = sorted({name for _, _, names in design(*argv[2:]) for name in names if name != "0"})
         lines = ["* Generated by scripts/stress.py from the block netlists; do not edit.", ".control"]
         lines += [f"save {' '.join(f'v({name})' for name in nodes[start:start + 8])}" for start in range(0, len(nodes), 8)]
         lines.append("set stress_nodes = ( " + " ".join(f"v({name})" for name in nodes) + " )")
         lines.append(".endc")
         pathlib.Path(argv[1]).write_text("\n".join(lines) + "\n")
-    elif argv == ["margins"]:
+    elif argv[:1] == ["margins"] and len(argv) in (1, 2):
         folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
         cells = folder / "cells.spice"
-        devices = design(cells.read_text() if cells.exists() else None)
-        thin, thick, mim = margins(devices, read_raw(folder / "stress.raw"))
+        devices = design(*argv[1:], cells_text=cells.read_text() if cells.exists() else None)
+        waves = read_raw(folder / "stress.raw")
+        thin, thick, mim = margins(devices, waves)
         print(f"v_margin_thin_v = {thin[0]:.4f}")
         print(f"v_margin_thick_v = {thick[0]:.4f}")
         print(f"v_margin_mim_v = {mim[0]:.4f}")
         print(f"v_margin_v = {min(thin[0], thick[0], mim[0]):.4f}")
         for label, (margin, where) in (("thin", thin), ("thick", thick), ("MIM", mim)):
             print(f"worst {label}: {where} ({margin:.4f} V)")
+
+        # Thin margin of each instance, so a block is judged by its own nodes
+        for instance in sorted({path.rsplit(".", 1)[0] for path, model, _ in devices if model in THIN}):
+            own = [device for device in devices if device[1] in THIN and device[0].rsplit(".", 1)[0] == instance]
+            margin, where = thin_margin(own, waves)
+            print(f"worst thin in {instance}: {where} ({margin:.4f} V)")
     else:
         sys.exit(__doc__)
 
