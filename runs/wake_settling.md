@@ -52,3 +52,22 @@ until the window is about 350 ns long. At entry 0 it holds from 130 ns. The row 
 at ss_cold against 150 ns), but the bench needs EN high for 350 ns after the first two rises
 and 170 ns after the third. The three enables therefore run as three ngspice processes, of
 442, 442 and 262 ns.
+
+The bench in that form ran at tt on the same netlists (`runs/wake_tt_redesign_10ps.txt`, 622 s
+of CPU with two processes at a time on a loaded machine). Entries 63 and 31 gave the figures of
+the 400 ns run (78.9 and 73.3 ns). Entry 0 gave 60.0 ns against 57.8 ns, because it now wakes
+in its own process straight after the trim rather than after two other wakes.
+
+## Redesigned driver as well (main at d1111e6)
+
+The same bench at tt and ss_cold, one process at a time each, on the netlists after the
+driver's enables moved to the drive's falling edge:
+
+| Corner | Entry 63 | Entry 31 | Entry 0 | CPU |
+|---|---|---|---|---|
+| tt (`runs/wake_tt_10ps_d1111e6.txt`) | 80.0 ns | 74.4 ns | 57.8 ns | 975 s |
+| ss_cold (`runs/wake_ss_cold_10ps_d1111e6.txt`) | 105.6 ns | 112.2 ns | 63.3 ns | 957 s |
+
+The settled window of entries 63 and 31 still starts 3.0 times after the longest lock (112.2 ns
+at ss_cold), but these netlists were not run with longer windows, so whether the figure has
+stopped moving at 350 ns was not checked on them.
