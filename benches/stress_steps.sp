@@ -23,8 +23,11 @@ rreq2 req2_src req2 100
 rreq1 req1_src req1 100
 rreq0 req0_src req0 100
 
+* The run starts from a DC point with the drive stopped and EN high, which the
+* conditions of use exclude, so the first 5 ns are neither kept nor judged.
 .control
 set tstop = 112n
+set save_from = 5n
 set gate_p = xpa.xanalog.gp5
 set gate_n = xpa.xanalog.gn5
 .endc

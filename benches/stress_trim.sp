@@ -17,8 +17,11 @@ vreq2 req2 0 {vdd}
 vreq1 req1 0 {vdd}
 vreq0 req0 0 {vdd}
 
+* The run starts from a DC point with the drive stopped and EN high, which the
+* conditions of use exclude, so the first 5 ns are neither kept nor judged.
 .control
 set tstop = 92n
+set save_from = 5n
 set gate_p = xpa.xanalog.gp5
 set gate_n = xpa.xanalog.gn5
 stop when time = 52n

@@ -1,6 +1,7 @@
 * Tank trim: 3-step successive approximation at the top entry, inside the bench's
 * own transient. The bench sets tstop (its end time) and gate_p, gate_n (the top
-* segment's switch drives) before this block and adds its own stops. Each step
+* segment's switch drives) before this block and adds its own stops. It may set
+* save_from, the time before which nothing is kept. Each step
 * applies a code, waits 4 ns and takes the phase error of the drains against the
 * switch drive over 9 drive periods. A positive error means the tank sits above f0,
 * so the bit is kept.
@@ -15,7 +16,11 @@ let trim_start = 10n
 stop when time = 20n
 stop when time = 34n
 stop when time = 48n
-tran 5p $tstop 0 5p
+if $?save_from
+else
+  set save_from = 0
+end
+tran 5p $tstop $save_from 5p
 let supply = v(vddd)[0]
 while trim_bit >= 1
   let trim_code = trim_code + trim_bit

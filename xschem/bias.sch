@@ -88,12 +88,12 @@ C {lab_pin.sym} 220 470 0 0 {name=l50 lab=VOSCG}
 C {lab_pin.sym} 220 530 0 0 {name=l51 lab=nrs}
 C {lab_pin.sym} 220 500 0 0 {name=l52 lab=nrs}
 T {replica of one oscillator device at full-tail density, body on its source like the pair} 140 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 500 0 0 {name=MOSCCL L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=MOSCCL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l53 lab=ENB}
 C {lab_pin.sym} 620 470 0 0 {name=l54 lab=VOSCG}
 C {lab_pin.sym} 620 530 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 620 500 0 0 {name=l56 lab=VSS}
-T {clamp} 540 550 0 0 0.2 0.2 {}
+T {clamp, thick: VOSCG rides to 2.4 V with the gates when EN falls} 540 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MRSW L=0.15 W=0.63 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 500 0 0 {name=l57 lab=ENI}
 C {lab_pin.sym} 1020 470 0 0 {name=l58 lab=NRX}
@@ -159,10 +159,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1000 0 0 {name=CNOSC model=cap_mim_m3_1 W=
 C {lab_pin.sym} 600 970 0 0 {name=l97 lab=NOSCP}
 C {lab_pin.sym} 600 1030 0 0 {name=l98 lab=VDDD}
 T {holds the mirror gate to VDDD against the kick when EN rises} 540 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=COSC model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=COSC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 0 {name=l99 lab=VOSCG}
 C {lab_pin.sym} 1000 1030 0 0 {name=l100 lab=VSS}
-T {small, so VOSCG starts in time} 940 1050 0 0 0.2 0.2 {}
+T {filters the gates' even mode through the gate resistors, yet VOSCG starts in about 12 ns} 940 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MORPM L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 1000 0 0 {name=l201 lab=NRD}
 C {lab_pin.sym} 1420 1030 0 0 {name=l202 lab=VOSCG}
@@ -180,3 +180,7 @@ C {lab_pin.sym} 2200 970 0 0 {name=l208 lab=ncas}
 C {lab_pin.sym} 2200 1030 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 2180 1000 0 0 {name=l210 lab=VSS}
 T {about 1 V at 500 uA under the cascode replica} 2140 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1250 0 0 {name=CVTAIL model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 200 1220 0 0 {name=l212 lab=VTAIL}
+C {lab_pin.sym} 200 1280 0 0 {name=l213 lab=VSS}
+T {holds VTAIL against the tail units' gate kicks when they switch, and still lets it start in about 20 ns} 140 1300 0 0 0.2 0.2 {}

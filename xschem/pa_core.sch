@@ -192,17 +192,17 @@ C {lab_pin.sym} 1680 1620 0 0 {name=l501 lab=tg0}
 C {lab_pin.sym} 1720 1590 0 0 {name=l502 lab=tail}
 C {lab_pin.sym} 1720 1650 0 0 {name=l503 lab=VSS}
 C {lab_pin.sym} 1720 1620 0 0 {name=l504 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1460 0 0 {name=MTN0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1460 0 0 {name=MVN0 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1680 1460 0 0 {name=l505 lab=T0}
-C {lab_pin.sym} 1720 1430 0 0 {name=l506 lab=VTAIL}
-C {lab_pin.sym} 1720 1490 0 0 {name=l507 lab=tg0}
+C {lab_pin.sym} 1720 1430 0 0 {name=l506 lab=tbv0}
+C {lab_pin.sym} 1720 1490 0 0 {name=l507 lab=VSS}
 C {lab_pin.sym} 1720 1460 0 0 {name=l508 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 1460 0 0 {name=MTP0 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1460 0 0 {name=l509 lab=tb0}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 1460 0 0 {name=MTP0 L=0.18 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 1460 0 0 {name=l509 lab=tbv0}
 C {lab_pin.sym} 1860 1490 0 0 {name=l510 lab=VTAIL}
 C {lab_pin.sym} 1860 1430 0 0 {name=l511 lab=tg0}
-C {lab_pin.sym} 1860 1460 0 0 {name=l512 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1840 1540 0 0 {name=MTD0 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1860 1460 0 0 {name=l512 lab=VTAIL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1840 1540 0 0 {name=MTD0 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1820 1540 0 0 {name=l513 lab=tb0}
 C {lab_pin.sym} 1860 1510 0 0 {name=l514 lab=tg0}
 C {lab_pin.sym} 1860 1570 0 0 {name=l515 lab=VSS}
@@ -222,17 +222,17 @@ C {lab_pin.sym} 2080 1620 0 0 {name=l541 lab=tg1}
 C {lab_pin.sym} 2120 1590 0 0 {name=l542 lab=tail}
 C {lab_pin.sym} 2120 1650 0 0 {name=l543 lab=VSS}
 C {lab_pin.sym} 2120 1620 0 0 {name=l544 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1460 0 0 {name=MTN1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1460 0 0 {name=MVN1 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2080 1460 0 0 {name=l545 lab=T1}
-C {lab_pin.sym} 2120 1430 0 0 {name=l546 lab=VTAIL}
-C {lab_pin.sym} 2120 1490 0 0 {name=l547 lab=tg1}
+C {lab_pin.sym} 2120 1430 0 0 {name=l546 lab=tbv1}
+C {lab_pin.sym} 2120 1490 0 0 {name=l547 lab=VSS}
 C {lab_pin.sym} 2120 1460 0 0 {name=l548 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 1460 0 0 {name=MTP1 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2220 1460 0 0 {name=l549 lab=tb1}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 1460 0 0 {name=MTP1 L=0.18 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2220 1460 0 0 {name=l549 lab=tbv1}
 C {lab_pin.sym} 2260 1490 0 0 {name=l550 lab=VTAIL}
 C {lab_pin.sym} 2260 1430 0 0 {name=l551 lab=tg1}
-C {lab_pin.sym} 2260 1460 0 0 {name=l552 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1540 0 0 {name=MTD1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2260 1460 0 0 {name=l552 lab=VTAIL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2240 1540 0 0 {name=MTD1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2220 1540 0 0 {name=l553 lab=tb1}
 C {lab_pin.sym} 2260 1510 0 0 {name=l554 lab=tg1}
 C {lab_pin.sym} 2260 1570 0 0 {name=l555 lab=VSS}
@@ -252,17 +252,17 @@ C {lab_pin.sym} 2480 1620 0 0 {name=l581 lab=tg2}
 C {lab_pin.sym} 2520 1590 0 0 {name=l582 lab=tail}
 C {lab_pin.sym} 2520 1650 0 0 {name=l583 lab=VSS}
 C {lab_pin.sym} 2520 1620 0 0 {name=l584 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 1460 0 0 {name=MTN2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 1460 0 0 {name=MVN2 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2480 1460 0 0 {name=l585 lab=T2}
-C {lab_pin.sym} 2520 1430 0 0 {name=l586 lab=VTAIL}
-C {lab_pin.sym} 2520 1490 0 0 {name=l587 lab=tg2}
+C {lab_pin.sym} 2520 1430 0 0 {name=l586 lab=tbv2}
+C {lab_pin.sym} 2520 1490 0 0 {name=l587 lab=VSS}
 C {lab_pin.sym} 2520 1460 0 0 {name=l588 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2640 1460 0 0 {name=MTP2 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2620 1460 0 0 {name=l589 lab=tb2}
+C {sky130_fd_pr/pfet_01v8.sym} 2640 1460 0 0 {name=MTP2 L=0.18 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 1460 0 0 {name=l589 lab=tbv2}
 C {lab_pin.sym} 2660 1490 0 0 {name=l590 lab=VTAIL}
 C {lab_pin.sym} 2660 1430 0 0 {name=l591 lab=tg2}
-C {lab_pin.sym} 2660 1460 0 0 {name=l592 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2640 1540 0 0 {name=MTD2 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2660 1460 0 0 {name=l592 lab=VTAIL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2640 1540 0 0 {name=MTD2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2620 1540 0 0 {name=l593 lab=tb2}
 C {lab_pin.sym} 2660 1510 0 0 {name=l594 lab=tg2}
 C {lab_pin.sym} 2660 1570 0 0 {name=l595 lab=VSS}
@@ -282,17 +282,17 @@ C {lab_pin.sym} 2880 1620 0 0 {name=l621 lab=tg3}
 C {lab_pin.sym} 2920 1590 0 0 {name=l622 lab=tail}
 C {lab_pin.sym} 2920 1650 0 0 {name=l623 lab=VSS}
 C {lab_pin.sym} 2920 1620 0 0 {name=l624 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 1460 0 0 {name=MTN3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 1460 0 0 {name=MVN3 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2880 1460 0 0 {name=l625 lab=T3}
-C {lab_pin.sym} 2920 1430 0 0 {name=l626 lab=VTAIL}
-C {lab_pin.sym} 2920 1490 0 0 {name=l627 lab=tg3}
+C {lab_pin.sym} 2920 1430 0 0 {name=l626 lab=tbv3}
+C {lab_pin.sym} 2920 1490 0 0 {name=l627 lab=VSS}
 C {lab_pin.sym} 2920 1460 0 0 {name=l628 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3040 1460 0 0 {name=MTP3 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3020 1460 0 0 {name=l629 lab=tb3}
+C {sky130_fd_pr/pfet_01v8.sym} 3040 1460 0 0 {name=MTP3 L=0.18 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 1460 0 0 {name=l629 lab=tbv3}
 C {lab_pin.sym} 3060 1490 0 0 {name=l630 lab=VTAIL}
 C {lab_pin.sym} 3060 1430 0 0 {name=l631 lab=tg3}
-C {lab_pin.sym} 3060 1460 0 0 {name=l632 lab=VDDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3040 1540 0 0 {name=MTD3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3060 1460 0 0 {name=l632 lab=VTAIL}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3040 1540 0 0 {name=MTD3 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 3020 1540 0 0 {name=l633 lab=tb3}
 C {lab_pin.sym} 3060 1510 0 0 {name=l634 lab=tg3}
 C {lab_pin.sym} 3060 1570 0 0 {name=l635 lab=VSS}
@@ -307,7 +307,7 @@ C {lab_pin.sym} 3160 1540 0 0 {name=l641 lab=T3}
 C {lab_pin.sym} 3200 1510 0 0 {name=l642 lab=tb3}
 C {lab_pin.sym} 3200 1570 0 0 {name=l643 lab=VSS}
 C {lab_pin.sym} 3200 1540 0 0 {name=l644 lab=VSS}
-T {gate switch: 1 um transmission gate from VTAIL and a 1 um pull-down, enough to move 0.25 pF of gate in well under a ns} 1660 1700 0 0 0.2 0.2 {}
+T {gate switch: a pfet pass from VTAIL driven by an inverter on VTAIL, with its well on VTAIL, and a thick pull-down. The tail node rings to 3.6 V when EN falls, and the unit's Cgd kicks its gate below VSS, so no thin device on the gate sees VDDD} 1660 1700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 1620 0 0 {name=CTAIL model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1700 1590 0 0 {name=l151 lab=tail}
 C {lab_pin.sym} 1700 1650 0 0 {name=l152 lab=VSS}
@@ -428,3 +428,23 @@ T {trim bits of 1.8, 3.6 and 7.2 % of f0. Two MIMs in series on each side of the
 T {switch W keeps its on-resistance well under the MIM pair's reactance. Its own capacitance also} 3160 1000 0 0 0.2 0.2 {}
 T {divides an off node's swing, which keeps |Vgs| under 5 V at ff_hot with TRIM = 000} 3160 1030 0 0 0.2 0.2 {}
 T {RTA and RTD hold the MIM midpoints at VDDPA, RTB and RTC the switch nodes at VSS} 3160 1060 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 1640 0 0 {name=MVP0 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 1640 0 0 {name=l700 lab=T0}
+C {lab_pin.sym} 1820 1670 0 0 {name=l701 lab=tbv0}
+C {lab_pin.sym} 1820 1610 0 0 {name=l702 lab=VTAIL}
+C {lab_pin.sym} 1820 1640 0 0 {name=l703 lab=VTAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 1640 0 0 {name=MVP1 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2180 1640 0 0 {name=l710 lab=T1}
+C {lab_pin.sym} 2220 1670 0 0 {name=l711 lab=tbv1}
+C {lab_pin.sym} 2220 1610 0 0 {name=l712 lab=VTAIL}
+C {lab_pin.sym} 2220 1640 0 0 {name=l713 lab=VTAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1640 0 0 {name=MVP2 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2580 1640 0 0 {name=l720 lab=T2}
+C {lab_pin.sym} 2620 1670 0 0 {name=l721 lab=tbv2}
+C {lab_pin.sym} 2620 1610 0 0 {name=l722 lab=VTAIL}
+C {lab_pin.sym} 2620 1640 0 0 {name=l723 lab=VTAIL}
+C {sky130_fd_pr/pfet_01v8.sym} 3000 1640 0 0 {name=MVP3 L=0.18 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 1640 0 0 {name=l730 lab=T3}
+C {lab_pin.sym} 3020 1670 0 0 {name=l731 lab=tbv3}
+C {lab_pin.sym} 3020 1610 0 0 {name=l732 lab=VTAIL}
+C {lab_pin.sym} 3020 1640 0 0 {name=l733 lab=VTAIL}
