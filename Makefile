@@ -62,3 +62,21 @@ test: all
 plots:
 	$(SIM) top --corner tt > /dev/null
 	python3 scripts/plots.py
+
+# DRAWN CORE
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: core-layout pex
+
+core-layout: build/layout/pa_core.gds
+
+# Magic can stop on a script error with nothing written, so the old GDS goes first
+build/layout/pa_core.gds: layout/pa_core.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null > build/layout/pa_core.log
+	@test -s $@
+
+# The top bench at tt around the extracted core
+pex: all core-layout
+	signoff sim signoff/core.toml top --corner tt

@@ -1,0 +1,743 @@
+# SIZES
+set sw_w 5         ;# switch unit, nfet_01v8
+set sw_l 0.15
+set sw_nf 2
+set cas_w 22       ;# cascode unit, nfet_g5v0d10v5
+set cas_l 0.5
+set cas_nf 4
+set bits 6
+set pair_w 480     ;# MOP, MON
+set pair_l 0.5
+set pair_nf 24
+set unit_w 160     ;# MTU0..3
+set unit_l 0.5
+set unit_nf 8
+set gsw_w 1        ;# MTN, MTD, MTP
+set gsw_l 0.15
+set gsp_l 0.18
+set inv_nw 0.5     ;# MIN
+set inv_pw 1       ;# MIP
+set cc_side 29     ;# CCP, CCN
+set ctail_side 15
+set cf_side 4      ;# CFP, CFN
+set trim_side {10.9 15.6 22}
+set trim_w {57 112 225}
+set trim_nf {12 23 45}
+set trim_l 0.5
+set res_l 40       ;# RMID, RTA..RTD, res_high_po 0.35 um
+
+# Strip pitch and gate-pad offset of the kit's generators at the lengths above. A change of
+# length moves them, and check_ring stops the script when the drawn ring disagrees.
+set pitch(nfet_01v8) 0.48
+set pitch1(nfet_01v8) 0.44
+set pitch1(pfet_01v8) 0.47
+set pitch(nfet_g5v0d10v5) 0.79
+set pad_gap(nfet_01v8) 0.16
+set pad_gap(pfet_01v8) 0.205
+set pad_gap(nfet_g5v0d10v5) 0.16
+
+# METAL WIDTHS
+# The drains carry about 36 mA DC at the top entry and 100 mA peaks. The kit's techlef gives
+# 2.8 mA/um (met1, met2) and 6.8 mA/um (met3) at 90 C; we size for 1 mA/um and 2.4 mA/um,
+# a third of that, so each drain trunk is 16 um of met3 and each row's bar is the cascode's
+# full height (8 um, for segment 5's 18 mA).
+set drn_trunk 16
+set vss_trunk 16
+
+
+# HELPERS
+set vias {}
+
+proc g5 {v} {
+    return [expr {round($v * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set xa [g5 [expr {min($x1, $x2)}]]
+    set xb [g5 [expr {max($x1, $x2)}]]
+    set ya [g5 [expr {min($y1, $y2)}]]
+    set yb [g5 [expr {max($y1, $y2)}]]
+    box values ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+# Each via gets its metals grown around it now, and its cut last, over finished metal.
+# Growth is {lower all, lower along y, upper all, upper along y}.
+array set via_metals {via1 {m1 m2} via2 {m2 m3} via3 {m3 m4} mcon {li m1}}
+array set via_grow {
+    via1 {0 0.06 0 0.06}
+    via2 {0 0.05 0.03 0.03}
+    via3 {0 0.06 0.01 0.01}
+    mcon {0 0 0.03 0.06}
+}
+proc via {type x1 y1 x2 y2} {
+    global vias via_metals via_grow
+    lassign $via_metals($type) lower upper
+    lassign $via_grow($type) la ly ua uy
+    set xa [expr {min($x1,$x2)}]
+    set xb [expr {max($x1,$x2)}]
+    set ya [expr {min($y1,$y2)}]
+    set yb [expr {max($y1,$y2)}]
+    rect $lower [expr {$xa - $la}] [expr {$ya - $la - $ly}] [expr {$xb + $la}] [expr {$yb + $la + $ly}]
+    rect $upper [expr {$xa - $ua}] [expr {$ya - $ua - $uy}] [expr {$xb + $ua}] [expr {$yb + $ua + $uy}]
+    lappend vias [list $type $xa $ya $xb $yb]
+}
+
+# Square via of the minimum size centred on (x, y)
+array set via_size {via1 0.26 via2 0.28 via3 0.32 mcon 0.17}
+proc dot {type x y} {
+    global via_size
+    set h [expr {$via_size($type) / 2.0}]
+    via $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+proc paint_vias {} {
+    global vias
+    foreach v $vias {
+        lassign $v type x1 y1 x2 y2
+        if {$type eq "mcon"} {set type viali}
+        rect $type $x1 $y1 $x2 $y2
+    }
+}
+
+proc place {cell name x y {orient 0}} {
+    box values 0 0 0 0
+    if {$orient eq "0"} {
+        getcell $cell child 0 0 parent [g5 $x]um [g5 $y]um
+    } else {
+        getcell $cell $orient child 0 0 parent [g5 $x]um [g5 $y]um
+    }
+    identify $name
+}
+
+# One transistor from the kit's generator, centred on (x, y), with met1 on the bottom of its
+# ring. Returns its strips, gate pads, ring and the ring's met1.
+proc mos {type name w l nf x y {orient 0}} {
+    global pitch pitch1 pad_gap
+    set fw [expr {double($w) / $nf}]
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
+        w [g5 $fw] l $l nf $nf guard 1 viagb 100]
+    place $cell $name $x $y $orient
+    set p [expr {$nf == 1 ? $pitch1($type) : $pitch($type)}]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend strips [expr {$x + ($i - $nf / 2.0) * $p}]
+    }
+    set pads {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend pads [expr {$x + ($i - ($nf - 1) / 2.0) * $p}]
+    }
+    set g $pad_gap($type)
+    set h [expr {$fw / 2.0}]
+    switch $type {
+        nfet_01v8 {set tap 0.655; set m1 {0.67 0.9}; set m1x 0.11}
+        pfet_01v8 {set tap 0.655; set m1 {0.715 0.945}; set m1x 0.11}
+        default {set tap 0.815; set m1 {0.85 1.08}; set m1x 0.17}
+    }
+    set ring [expr {($nf / 2.0) * $p + $tap}]
+    set d [dict create x $x y $y h $h nf $nf strips $strips pads $pads ring $ring \
+        top [list [expr {$y + $h + $g}] [expr {$y + $h + $g + 0.23}]] \
+        bot [list [expr {$y - $h - $g - 0.23}] [expr {$y - $h - $g}]] \
+        ringm1 [list [expr {$x - $ring + $m1x}] [expr {$y - $h - [lindex $m1 1]}] \
+                     [expr {$x + $ring - $m1x}] [expr {$y - $h - [lindex $m1 0]}]]]
+    select cell $name
+    set b [box values]
+    set bbox [lmap v $b {expr {$v * 0.005}}]
+    dict set d bbox $bbox
+    # the drawn ring must sit where the pitch table puts it
+    set drawn [expr {([lindex $bbox 2] - [lindex $bbox 0]) / 2.0}]
+    if {$drawn < $ring || $drawn > $ring + 0.4} {
+        error "$name: ring at $ring um, drawn cell is $drawn um wide each side"
+    }
+    return $d
+}
+
+# Gate pads of one side joined in met1, stretched to reach x1 and x2 if given
+proc gate_bar {d side {x1 {}} {x2 {}}} {
+    set pads [dict get $d pads]
+    set a [expr {[lindex $pads 0] - 0.23}]
+    set b [expr {[lindex $pads end] + 0.23}]
+    foreach xe [list $x1 $x2] {
+        if {$xe ne ""} {
+            set a [expr {min($a, $xe)}]
+            set b [expr {max($b, $xe)}]
+        }
+    }
+    lassign [dict get $d $side] y1 y2
+    rect m1 $a $y1 $b $y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# A via on every other strip (parity 0 or 1) between y1 and y2
+proc strip_vias {d type parity y1 y2} {
+    set half [expr {$type eq "via1" ? 0.13 : 0.16}]
+    set i 0
+    foreach sx [dict get $d strips] {
+        if {$i % 2 == $parity} {
+            via $type [expr {$sx - $half}] $y1 [expr {$sx + $half}] $y2
+        }
+        incr i
+    }
+}
+
+proc span {d {extra 0.3}} {
+    set s [dict get $d strips]
+    return [list [expr {[lindex $s 0] - $extra}] [expr {[lindex $s end] + $extra}]]
+}
+
+# Ring met1 to met2, along its length
+proc ring_via {d} {
+    lassign [dict get $d ringm1] x1 y1 x2 y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    via via1 [expr {$x1 + 0.1}] [expr {$yc - 0.13}] [expr {$x2 - 0.1}] [expr {$yc + 0.13}]
+    return $yc
+}
+
+# Vertical drop on met2 (or met4) from y_from to a track at y_track, with its via
+proc drop {layer x y_from y_track {width 0.3}} {
+    set h [expr {$width / 2.0}]
+    rect $layer [expr {$x - $h}] $y_from [expr {$x + $h}] $y_track
+    if {$layer eq "m2"} {
+        via via2 [expr {$x - max($h, 0.14)}] [expr {$y_track - 0.14}] \
+            [expr {$x + max($h, 0.14)}] [expr {$y_track + 0.14}]
+    } else {
+        via via3 [expr {$x - max($h, 0.16)}] [expr {$y_track - 0.16}] \
+            [expr {$x + max($h, 0.16)}] [expr {$y_track + 0.16}]
+    }
+}
+
+# Tracks record their x extent as pins land on them and are drawn at the end
+proc track_use {net x} {
+    global track_lo track_hi
+    if {![info exists track_lo($net)]} {
+        set track_lo($net) $x
+        set track_hi($net) $x
+    }
+    set track_lo($net) [expr {min($track_lo($net), $x)}]
+    set track_hi($net) [expr {max($track_hi($net), $x)}]
+}
+
+proc label_on {net layer x1 y1 x2 y2} {
+    box values [g5 $x1]um [g5 $y1]um [g5 $x2]um [g5 $y2]um
+    label $net center $layer
+    port make
+}
+
+# START
+load pa_core -silent
+
+# SWITCH ARRAYS
+# Row-wise centroid as a first cut: each segment is one row of fingers, switch under cascode,
+# centred on its side's column, with the P and N sides mirrored about x = 0. The wide rows sit
+# at the bottom, segment 5 first.
+set sw_fw [expr {double($sw_w) / $sw_nf}]
+set cas_fw [expr {double($cas_w) / $cas_nf}]
+set sw_half [expr {$sw_fw / 2 + 0.87 + 0.125}]
+set cas_half [expr {$cas_fw / 2 + 1.11 + 0.185}]
+set row_gap 1.5
+set row_pitch [expr {2 * $sw_half + 2 * $cas_half + 2 * $row_gap}]
+set top_units [expr {1 << ($bits - 1)}]
+set array_half [expr {$top_units * $cas_nf * $pitch(nfet_g5v0d10v5) / 2.0 + 1.2}]
+
+set centre_half 26.0
+set drn_in [expr {$centre_half + 1.0}]
+set drn_out [expr {$drn_in + $drn_trunk}]
+set array_x [expr {$drn_out + 1.5 + $array_half}]
+set vcasc_x [expr {$array_x + $array_half + 2.0}]
+set vss_in [expr {$vcasc_x + 1.0}]
+set vss_out [expr {$vss_in + $vss_trunk}]
+set rail_top 4.0
+set array_y0 [expr {15.5 - $sw_half}]
+set array_top [expr {$array_y0 + $bits * $row_pitch - $row_gap}]
+
+foreach s {-1 1} side {P N} {
+    set orient [expr {$s < 0 ? "0" : "h"}]
+    set xa [expr {$s * $array_x}]
+    set row 0
+    for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
+        set units [expr {1 << $k}]
+        set ys [expr {$array_y0 + $row * $row_pitch + $sw_half}]
+        set yc [expr {$ys + $sw_half + $row_gap + $cas_half}]
+        set sw [mos nfet_01v8 MS$side$k [expr {$sw_w * $units}] $sw_l [expr {$sw_nf * $units}] $xa $ys $orient]
+        set cas [mos nfet_g5v0d10v5 MC$side$k [expr {$cas_w * $units}] $cas_l [expr {$cas_nf * $units}] $xa $yc $orient]
+        lassign [span $sw] sx1 sx2
+        lassign [span $cas] cx1 cx2
+        set swh [dict get $sw h]
+        set cash [dict get $cas h]
+
+        # switch sources and ring to VSS
+        rect m2 $sx1 [expr {$ys - $swh - 1.0}] $sx2 [expr {$ys - 0.15}]
+        strip_vias $sw via1 0 [expr {$ys - $swh + 0.1}] [expr {$ys - 0.25}]
+        strip_vias $sw via2 1 [expr {$ys - $swh + 0.1}] [expr {$ys - 0.3}]
+        ring_via $sw
+
+        # middle node: one met2 plate from switch drains to cascode sources
+        rect m2 [expr {min($sx1, $cx1)}] [expr {$ys + 0.15}] [expr {max($sx2, $cx2)}] [expr {$yc - 0.2}]
+        strip_vias $sw via1 1 [expr {$ys + 0.25}] [expr {$ys + $swh - 0.1}]
+        strip_vias $cas via1 0 [expr {$yc - $cash + 0.1}] [expr {$yc - 0.3}]
+
+        # cascode drains up to met3
+        rect m2 $cx1 [expr {$yc + 0.1}] $cx2 [expr {$yc + $cash}]
+        strip_vias $cas via1 1 [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
+        strip_vias $cas via2 0 [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
+
+        # met3: drain bar inward to the trunk, VSS bar outward to the VSS trunk
+        if {$s < 0} {
+            rect m3 $cx1 [expr {$yc - $cas_half + 0.3}] [expr {-$drn_in}] [expr {$yc + $cas_half}]
+            rect m3 $sx2 [expr {$ys - $sw_half}] [expr {-$vss_out}] [expr {$ys + $sw_half - 0.3}]
+        } else {
+            rect m3 $cx2 [expr {$yc - $cas_half + 0.3}] $drn_in [expr {$yc + $cas_half}]
+            rect m3 $sx1 [expr {$ys - $sw_half}] $vss_out [expr {$ys + $sw_half - 0.3}]
+        }
+
+        # switch gates: both pad rows joined outside the ring, labelled there
+        set ring_sw [dict get $sw ring]
+        set jx [expr {$xa + $s * ($ring_sw + 0.55)}]
+        set yt [gate_bar $sw top $jx]
+        set yb [gate_bar $sw bot $jx]
+        rect m1 [expr {$jx - 0.2}] [expr {$yb - 0.115}] [expr {$jx + 0.2}] [expr {$yt + 0.115}]
+        set pin [expr {$s < 0 ? "GP$k" : "GN$k"}]
+        label_on $pin m1 [expr {$jx - 0.2}] $yb [expr {$jx + 0.2}] $yt
+
+        # cascode gates: both pad rows joined, then out to the VCASC trunk
+        set ring_cas [dict get $cas ring]
+        set jx [expr {$xa + $s * ($ring_cas + 0.55)}]
+        set vx [expr {$s * $vcasc_x}]
+        set yt [gate_bar $cas top $vx]
+        set yb [gate_bar $cas bot $jx]
+        rect m1 [expr {$jx - 0.2}] [expr {$yb - 0.115}] [expr {$jx + 0.2}] [expr {$yt + 0.115}]
+        via via1 [expr {$vx - 0.13}] [expr {$yt - 0.13}] [expr {$vx + 0.13}] [expr {$yt + 0.13}]
+
+        incr row
+    }
+
+    # trunks
+    rect m3 [expr {$s * $drn_in}] [expr {$array_y0 + 2 * $sw_half + $row_gap + 0.3}] [expr {$s * $drn_out}] $array_top
+    rect m3 [expr {$s * $vss_in}] 0 [expr {$s * $vss_out}] $array_top
+    rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] $array_top
+}
+
+# VSS rail and the VCASC link under it
+rect m3 [expr {-$vss_out}] 0 $vss_out $rail_top
+rect m2 [expr {-$vcasc_x - 0.5}] 0.5 [expr {$vcasc_x + 0.5}] 1.5
+label_on VCASC m2 [expr {-$vcasc_x - 0.5}] 2 [expr {-$vcasc_x + 0.5}] 3
+label_on VSS m3 [expr {-$vss_out}] 0 [expr {-$vss_in}] $rail_top
+
+# TAIL GATE SWITCHES
+# One group of five thin devices for each tail unit: an inverter (MIN, MIP) and the gate
+# switch (MTN, MTP to VTAIL, MTD to VSS). Supplies and inputs drop to tracks below, tb and tg
+# rise to group-local tracks above.
+set track_y(T3) 5.25
+set track_y(T2) 6.25
+set track_y(T1) 7.25
+set track_y(T0) 8.25
+set track_y(VDDD) 9.25
+set track_y(VTAIL) 10.25
+set rail_y 2.6
+set switch_y 13.5
+set tb_y 16.25
+set tg_y 17.25
+
+# name, type, width, length, left strip, right strip, gate, ring, gate row
+set group_devices {
+    MIN nfet_01v8 inv_nw gsw_l VSS tb T VSS bot
+    MIP pfet_01v8 inv_pw gsp_l VDDD tb T VDDD bot
+    MTD nfet_01v8 gsw_w gsw_l VSS tg tb VSS top
+    MTP pfet_01v8 gsw_w gsp_l VTAIL tg tb VDDD top
+    MTN nfet_01v8 gsw_w gsw_l VTAIL tg T VSS bot
+}
+set group_x {-22.5 -3.5 3.5 22.5}
+set group_dir {-1 -1 1 1}
+
+proc pin_y {net group} {
+    global track_y rail_y tb_y tg_y
+    switch -- $net {
+        VSS {return $rail_y}
+        T {return $track_y(T$group)}
+        tb {return $tb_y}
+        tg {return $tg_y}
+        default {return $track_y($net)}
+    }
+}
+proc pin_net {net group} {
+    if {$net in {T tb tg}} {return $net$group}
+    return $net
+}
+for {set g 0} {$g < 4} {incr g} {
+    set track_y(tb$g) $tb_y
+    set track_y(tg$g) $tg_y
+}
+
+# the rail is VSS down here, not a track
+proc bottom_use {net x} {
+    if {$net ne "VSS"} {track_use $net $x}
+}
+
+for {set g 0} {$g < 4} {incr g} {
+    set j 0
+    foreach {dev type wvar lvar left right gate ring gate_row} $group_devices {
+        set x0 [expr {[lindex $group_x $g] + [lindex $group_dir $g] * $j * 3.4}]
+        set d [mos $type $dev$g [set $wvar] [set $lvar] 1 $x0 $switch_y]
+        set strips [dict get $d strips]
+        foreach sx $strips net [list $left $right] {
+            dot via1 $sx $switch_y
+            drop m2 $sx $switch_y [pin_y $net $g] 0.26
+            bottom_use [pin_net $net $g] $sx
+        }
+        set gx [expr {$x0 - 1.3}]
+        set gy [gate_bar $d $gate_row $gx]
+        gate_bar $d [expr {$gate_row eq "top" ? "bot" : "top"}]
+        dot via1 $gx $gy
+        drop m2 $gx $gy [pin_y $gate $g]
+        bottom_use [pin_net $gate $g] $gx
+        lassign [dict get $d ringm1] rx1 ry1 rx2 ry2
+        set rx [expr {$x0 + 1.25}]
+        rect m1 $rx2 $ry1 [expr {$rx + 0.2}] $ry2
+        set ry [expr {($ry1 + $ry2) / 2.0}]
+        dot via1 $rx $ry
+        drop m2 $rx $ry [pin_y $ring $g]
+        bottom_use $ring $rx
+        incr j
+    }
+}
+
+# TAIL UNITS
+set unit_fw [expr {double($unit_w) / $unit_nf}]
+set unit_h [expr {$unit_fw / 2.0}]
+set tail_y [expr {18.0 + $unit_h + 1.3}]
+set unit_x {-14.25 -4.75 4.75 14.25}
+set unit_gate_x {-19.0 -9.5 9.5 19.0}
+for {set i 0} {$i < 4} {incr i} {
+    set xu [lindex $unit_x $i]
+    set d [mos nfet_g5v0d10v5 MTU$i $unit_w $unit_l $unit_nf $xu $tail_y]
+    lassign [span $d] ux1 ux2
+
+    # drains to the tail bar, sources and ring to VSS
+    rect m2 $ux1 [expr {$tail_y + 0.15}] $ux2 [expr {$tail_y + $unit_h - 0.1}]
+    strip_vias $d via1 1 [expr {$tail_y + 0.25}] [expr {$tail_y + $unit_h - 0.2}]
+    strip_vias $d via2 0 [expr {$tail_y + 0.25}] [expr {$tail_y + $unit_h - 0.2}]
+    rect m2 $ux1 [expr {$tail_y - $unit_h - 1.2}] $ux2 [expr {$tail_y - 0.15}]
+    strip_vias $d via1 0 [expr {$tail_y - $unit_h + 0.1}] [expr {$tail_y - 0.25}]
+    strip_vias $d via2 1 [expr {$tail_y - $unit_h + 0.1}] [expr {$tail_y - 0.3}]
+    ring_via $d
+
+    # gate from the switch group's tg track
+    set gx [lindex $unit_gate_x $i]
+    set gy [gate_bar $d bot $gx $gx]
+    dot via1 $gx $gy
+    drop m2 $gx $gy $tg_y
+    track_use tg$i $gx
+}
+rect m3 -18.6 [expr {$tail_y + 0.2}] 18.6 [expr {$tail_y + $unit_h + 0.5}]
+rect m3 -18.6 [expr {$tail_y - $unit_h - 0.5}] 18.6 [expr {$tail_y - 0.3}]
+drop m2 0 [expr {$tail_y - 5.0}] $rail_y 1.0
+dot via2 0 [expr {$tail_y - 5.0}]
+
+# OSCILLATOR PAIR
+# Both devices share one isolated p-well on the tail node: deep n-well, n-well ring to VDDD,
+# and each device's own p-tap ring tied to its sources.
+set pair_fw [expr {double($pair_w) / $pair_nf}]
+set pair_h [expr {$pair_fw / 2.0}]
+set pair_ring [expr {$pair_nf / 2.0 * $pitch(nfet_g5v0d10v5) + 0.815}]
+set pair_x [expr {$pair_ring + 1.2}]
+set unit_top [expr {$tail_y + $unit_h + 1.3}]
+set well_margin 2.0
+set pair_y [expr {$unit_top + 1.6 + 0.55 + $well_margin + $pair_h + 1.3}]
+
+foreach s {-1 1} name {MOP MON} og {og_p og_n} {
+    set orient [expr {$s < 0 ? "0" : "h"}]
+    set xp [expr {$s * $pair_x}]
+    set d [mos nfet_g5v0d10v5 $name $pair_w $pair_l $pair_nf $xp $pair_y $orient]
+    lassign [span $d] px1 px2
+
+    # sources and ring to tail
+    rect m2 $px1 [expr {$pair_y - $pair_h - 1.2}] $px2 [expr {$pair_y - 0.15}]
+    strip_vias $d via1 0 [expr {$pair_y - $pair_h + 0.1}] [expr {$pair_y - 0.25}]
+    strip_vias $d via2 1 [expr {$pair_y - $pair_h + 0.1}] [expr {$pair_y - 0.3}]
+    ring_via $d
+
+    # drains to the drain trunk
+    rect m2 $px1 [expr {$pair_y + 0.15}] $px2 [expr {$pair_y + $pair_h - 0.3}]
+    strip_vias $d via1 1 [expr {$pair_y + 0.25}] [expr {$pair_y + $pair_h - 0.4}]
+    strip_vias $d via2 0 [expr {$pair_y + 0.25}] [expr {$pair_y + $pair_h - 0.4}]
+    if {$s < 0} {
+        rect m3 $px2 [expr {$pair_y + 0.2}] [expr {-$drn_in - 1.0}] [expr {$pair_y + $pair_h + 0.5}]
+    } else {
+        rect m3 $px1 [expr {$pair_y + 0.2}] [expr {$drn_in + 1.0}] [expr {$pair_y + $pair_h + 0.5}]
+    }
+
+    # gate pads joined outside the ring, then up to the coupling capacitor
+    set jx [expr {$xp + $s * ($pair_ring + 0.55)}]
+    set yt [gate_bar $d top $jx]
+    set yb [gate_bar $d bot $jx]
+    rect m1 [expr {$jx - 0.2}] [expr {$yb - 0.115}] [expr {$jx + 0.2}] [expr {$yt + 0.115}]
+    dot via1 $jx $yt
+    set og_x($og) $jx
+    set og_from($og) $yt
+}
+rect m3 [expr {-$pair_x - 10}] [expr {$pair_y - $pair_h - 0.5}] [expr {$pair_x + 10}] [expr {$pair_y - 0.3}]
+rect m3 -3 [expr {$tail_y + 1}] 3 [expr {$pair_y - 1}]
+set tail_riser_y [expr {$pair_y - 3.0}]
+dot via2 0 $tail_riser_y
+
+# deep n-well and its ring, tied to VDDD at the bottom left
+set well_x [expr {$pair_x + $pair_ring + 0.2 + $well_margin}]
+set well_y1 [expr {$pair_y - $pair_h - 1.3 - $well_margin}]
+set well_y2 [expr {$pair_y + $pair_h + 1.3 + $well_margin}]
+box values [g5 -$well_x]um [g5 $well_y1]um [g5 $well_x]um [g5 $well_y2]um
+sky130::mvdeep_nwell_draw
+set vx -19.8
+set ly [expr {$well_y1 - 0.03}]
+rect li [expr {$vx - 0.3}] [expr {$ly - 0.085}] [expr {$vx + 0.3}] [expr {$ly + 0.085}]
+dot mcon $vx $ly
+rect m1 [expr {$vx - 0.2}] [expr {$ly + 0.1}] [expr {$vx + 0.2}] [expr {$ly - 1.2}]
+dot via1 $vx [expr {$ly - 1.0}]
+drop m2 $vx [expr {$ly - 1.0}] $track_y(VDDD) 0.6
+track_use VDDD $vx
+
+# VOSCG reaches the core only as a labelled strap until the gate bias resistors are drawn
+rect m2 -9 [expr {$well_y2 + 1.0}] -4 [expr {$well_y2 + 1.6}]
+label_on VOSCG m2 -9 [expr {$well_y2 + 1.0}] -4 [expr {$well_y2 + 1.6}]
+
+# TOP CHANNEL
+# Horizontal met3 tracks under the capacitor row. Pins drop to them on met2 or met4, and a
+# P-side and an N-side net may share a track's height.
+set channel_y [expr {$array_top + 1.0}]
+set drn_track_top [expr {$channel_y + 4.0}]
+set lane 1
+foreach nets {VSS VDDPA tank_mid og_p og_n tail
+              {trp0_a trn0_a} {trp1_a trn1_a} {trp2_a trn2_a}
+              {trp0 trn0} {trp1 trn1} {trp2 trn2}} {
+    foreach net $nets {
+        set track_y($net) [expr {$drn_track_top + 0.75 + ($lane - 1) * 1.0}]
+    }
+    incr lane
+}
+set track_y(DRN_P) [expr {$channel_y + 2.0}]
+set track_y(DRN_N) $track_y(DRN_P)
+set row_y [expr {$track_y(trp2) + 1.5}]
+
+# drain trunks run up into their track
+rect m3 [expr {-$drn_in}] $array_top [expr {-$drn_out}] $drn_track_top
+rect m3 $drn_in $array_top $drn_out $drn_track_top
+track_use DRN_P [expr {-$drn_out}]
+track_use DRN_P [expr {-$drn_in}]
+track_use DRN_N $drn_out
+track_use DRN_N $drn_in
+
+# risers from the core
+foreach og {og_p og_n} {
+    drop m2 $og_x($og) $og_from($og) $track_y($og)
+    track_use $og $og_x($og)
+}
+drop m2 0 $tail_riser_y $track_y(tail)
+track_use tail 0
+foreach s {-1 1} {
+    set x [expr {$s * ($vss_in + 2.0)}]
+    dot via2 $x [expr {$array_top - 1.0}]
+    drop m2 $x [expr {$array_top - 1.0}] $track_y(VSS) 1.0
+    track_use VSS $x
+}
+
+# CAPACITOR ROW
+# A MIM's top plate is met4 and its bottom plate met3, brought up to a met4 strip on one
+# side. Both drop on met4 to the channel.
+proc mim {name side x y_bottom orient} {
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    set yc [expr {$y_bottom + $side / 2.0 + 0.2}]
+    place $cell $name $x $yc $orient
+    set h [expr {$side / 2.0}]
+    set f [expr {$orient eq "0" ? 1 : -1}]
+    set tx1 [expr {$x - $f * ($h + 0.535)}]
+    set tx2 [expr {$x + $f * ($h - 0.925)}]
+    return [dict create x $x yc $yc h $h \
+        top [list [expr {min($tx1, $tx2)}] [expr {$yc - $h + 0.195}] [expr {max($tx1, $tx2)}] [expr {$yc + $h - 0.195}]] \
+        strip_x [expr {$x + $f * ($h + 0.67)}] \
+        strip_y [list [expr {$yc - $h - 0.14}] [expr {$yc + $h + 0.14}]] \
+        outer [list [expr {$x - $h - 0.93}] [expr {$yc - $h - 0.2}] [expr {$x + $h + 0.93}] [expr {$yc + $h + 0.2}]]]
+}
+
+proc top_drop {m net x {width 1.0}} {
+    global track_y
+    lassign [dict get $m top] x1 y1 x2 y2
+    drop m4 $x [expr {$y1 + 0.5}] $track_y($net) $width
+    track_use $net $x
+}
+
+proc strip_drop {m net} {
+    global track_y
+    set x [dict get $m strip_x]
+    drop m4 $x [expr {[lindex [dict get $m strip_y] 0] + 0.5}] $track_y($net) 0.48
+    track_use $net $x
+}
+
+set mim_gap 4.5
+
+# trim switches on the axis
+set mtr_x {26.6 -30.9 0}
+for {set i 0} {$i < 3} {incr i} {
+    set w [lindex $trim_w $i]
+    set nf [lindex $trim_nf $i]
+    set fw [expr {double($w) / $nf}]
+    set h [expr {$fw / 2.0}]
+    set x [lindex $mtr_x $i]
+    set y [expr {$row_y + $h + 1.3}]
+    set d [mos nfet_g5v0d10v5 MTR$i $w $trim_l $nf $x $y]
+    lassign [span $d] mx1 mx2
+    set strips [dict get $d strips]
+
+    # even strips: trp on met2 from the left end
+    rect m2 $mx1 [expr {$y - $h}] $mx2 [expr {$y - 0.15}]
+    strip_vias $d via1 0 [expr {$y - $h + 0.1}] [expr {$y - 0.25}]
+    drop m2 [expr {[lindex $strips 0] + 0.0}] [expr {$y - 0.5}] $track_y(trp$i) 0.3
+    track_use trp$i [lindex $strips 0]
+
+    # odd strips: trn through met3 and met4 from the right end
+    rect m2 $mx1 [expr {$y + 0.15}] $mx2 [expr {$y + $h - 0.1}]
+    strip_vias $d via1 1 [expr {$y + 0.25}] [expr {$y + $h - 0.2}]
+    set vx [lindex $strips end]
+    via via2 [expr {$vx - 0.14}] [expr {$y + 0.4}] [expr {$vx + 0.14}] [expr {$y + 0.68}]
+    rect m3 [expr {$vx - 1.2}] [expr {$y + 0.35}] [expr {$vx + 0.2}] [expr {$y + 0.75}]
+    set dx [expr {$vx - 0.8}]
+    dot via3 $dx [expr {$y + 0.55}]
+    drop m4 $dx [expr {$y + 0.55}] $track_y(trn$i) 0.4
+    track_use trn$i $dx
+
+    # gate from the left, labelled on a met2 stub
+    set jx [expr {$x - [dict get $d ring] - 0.55}]
+    set gy [gate_bar $d bot $jx]
+    dot via1 $jx $gy
+    rect m2 [expr {$jx - 0.2}] [expr {$gy - 0.6}] [expr {$jx + 0.2}] [expr {$gy + 0.2}]
+    label_on TRIM$i m2 [expr {$jx - 0.2}] [expr {$gy - 0.6}] [expr {$jx + 0.2}] [expr {$gy + 0.2}]
+}
+set mtr_edge_p [expr {-30.9 - 11.2}]
+set mtr_edge_n [expr {26.6 + 6.2}]
+
+# coupling, tank and trim capacitors, the P side mirrored onto the N side
+foreach s {-1 1} side {P N} {
+    set orient [expr {$s < 0 ? "h" : "0"}]
+    set x [expr {$s < 0 ? $mtr_edge_p : $mtr_edge_n}]
+    set drn DRN_$side
+
+    # coupling capacitor: CCN on the P side carries DRN_P, CCP on the N side DRN_N
+    set x [expr {$x + $s * ($cc_side / 2.0 + $mim_gap)}]
+    set m [mim [expr {$s < 0 ? "CCN" : "CCP"}] $cc_side $x $row_y $orient]
+    top_drop $m $drn [expr {$x - $s * $cc_side / 4.0}] 2.0
+    strip_drop $m [expr {$s < 0 ? "og_n" : "og_p"}]
+    set x [expr {$x + $s * $cc_side / 2.0}]
+
+    # tank centre tap
+    set x [expr {$x + $s * ($cf_side / 2.0 + $mim_gap)}]
+    set m [mim CF$side $cf_side $x $row_y $orient]
+    top_drop $m $drn $x 0.6
+    strip_drop $m tank_mid
+    set x [expr {$x + $s * $cf_side / 2.0}]
+
+    # trim: the drain-side capacitor sits above the switch-side one
+    for {set i 0} {$i < 3} {incr i} {
+        set c [lindex $trim_side $i]
+        set x [expr {$x + $s * ($c / 2.0 + $mim_gap)}]
+        if {$s < 0} {
+            set upper CTA$i; set lower CTB$i; set mid trp${i}_a; set end trp$i
+        } else {
+            set upper CTD$i; set lower CTC$i; set mid trn${i}_a; set end trn$i
+        }
+        set flip [expr {$s < 0 ? "0" : "h"}]
+        set lo [mim $lower $c $x $row_y $orient]
+        set hi [mim $upper $c $x [expr {$row_y + $c + 0.4 + 2.0}] $flip]
+        top_drop $lo $mid $x 0.6
+        strip_drop $lo $end
+
+        # upper bottom plate strip down into the lower top plate
+        set sx [dict get $hi strip_x]
+        lassign [dict get $lo top] tx1 ty1 tx2 ty2
+        set jy [expr {$ty2 + 0.8}]
+        rect m4 [expr {$sx - 0.24}] [expr {[lindex [dict get $hi strip_y] 0] + 0.3}] [expr {$sx + 0.24}] [expr {$jy - 0.3}]
+        set into [expr {$s < 0 ? $tx2 - 0.5 : $tx1 + 0.5}]
+        rect m4 [expr {$into + $s * 0.3}] [expr {$ty2 - 0.3}] [expr {$sx - $s * 0.24}] $jy
+
+        # upper top plate out to a lane beside the lower capacitor, then down
+        set lane_x [expr {$x + $s * ($c / 2.0 + 1.8)}]
+        lassign [dict get $hi top] ux1 uy1 ux2 uy2
+        set near [expr {$s < 0 ? $ux1 + 0.5 : $ux2 - 0.5}]
+        rect m4 $lane_x [expr {$uy1 + 0.2}] $near [expr {$uy1 + 1.2}]
+        drop m4 $lane_x [expr {$uy1 + 1.2}] $track_y($drn) 0.6
+        track_use $drn $lane_x
+        set x [expr {$x + $s * $c / 2.0}]
+    }
+    set res_x($side) [expr {$x + $s * ($mim_gap + 0.5)}]
+}
+
+# tail capacitor beyond the P-side trims
+set x [expr {$res_x(P) - $ctail_side / 2.0}]
+set m [mim CTAIL $ctail_side $x $row_y h]
+top_drop $m tail $x 0.6
+strip_drop $m VSS
+set res_x(P) [expr {$x - $ctail_side / 2.0 - $mim_gap}]
+
+# RESISTORS
+# Upright res_high_po bars; the lower end drops straight down, the upper end on a lane beside.
+proc resistor {name x a b} {
+    global res_l track_y row_y
+    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $res_l]
+    set yc [expr {$row_y + $res_l / 2.0 + 2.86}]
+    place $cell $name $x $yc
+    set y_lo [expr {$yc - $res_l / 2.0 - 1.0}]
+    set y_hi [expr {$yc + $res_l / 2.0 + 1.0}]
+    via via1 [expr {$x - 0.13}] [expr {$y_lo - 0.3}] [expr {$x + 0.13}] [expr {$y_lo + 0.3}]
+    drop m2 $x $y_lo $track_y($a) 0.3
+    track_use $a $x
+    via via1 [expr {$x - 0.13}] [expr {$y_hi - 0.3}] [expr {$x + 0.13}] [expr {$y_hi + 0.3}]
+    set lx [expr {$x + 1.4}]
+    rect m2 [expr {$x - 0.15}] [expr {$y_hi - 0.15}] [expr {$lx + 0.15}] [expr {$y_hi + 0.15}]
+    drop m2 $lx $y_hi $track_y($b) 0.3
+    track_use $b $lx
+}
+set res_pitch 4.0
+set x $res_x(P)
+foreach {name a b} {RTA0 trp0_a VDDPA RTB0 trp0 VSS RTA1 trp1_a VDDPA RTB1 trp1 VSS
+                    RTA2 trp2_a VDDPA RTB2 trp2 VSS} {
+    resistor $name [expr {$x - 1.4}] $a $b
+    set x [expr {$x - $res_pitch}]
+}
+set x $res_x(N)
+foreach {name a b} {RTD0 trn0_a VDDPA RTC0 trn0 VSS RTD1 trn1_a VDDPA RTC1 trn1 VSS
+                    RTD2 trn2_a VDDPA RTC2 trn2 VSS RMID tank_mid VDDPA} {
+    resistor $name $x $a $b
+    set x [expr {$x + $res_pitch}]
+}
+
+# TRACKS
+foreach net [array names track_lo] {
+    set y $track_y($net)
+    set h [expr {$net in {DRN_P DRN_N} ? 2.0 : 0.25}]
+    rect m3 [expr {$track_lo($net) - 0.4}] [expr {$y - $h}] [expr {$track_hi($net) + 0.4}] [expr {$y + $h}]
+}
+foreach net {VDDD VTAIL T0 T1 T2 T3} {
+    set y $track_y($net)
+    label_on $net m3 $track_lo($net) [expr {$y - 0.25}] [expr {$track_lo($net) + 0.5}] [expr {$y + 0.25}]
+}
+set y $track_y(VDDPA)
+label_on VDDPA m3 $track_lo(VDDPA) [expr {$y - 0.25}] [expr {$track_lo(VDDPA) + 0.5}] [expr {$y + 0.25}]
+label_on DRN_P m3 [expr {-$drn_out}] [expr {$array_top - 2}] [expr {-$drn_in}] $array_top
+label_on DRN_N m3 $drn_in [expr {$array_top - 2}] $drn_out $array_top
+
+# FINISH
+paint_vias
+select top cell
+file mkdir build/layout
+gds write build/layout/pa_core.gds
+puts "pa_core bbox [box values]"
+if {[info exists env(PA_CORE_DRC)]} {
+    drc euclidean on
+    drc style drc(full)
+    drc check
+    drc catchup
+    set n 0
+    foreach {why boxes} [drc listall why] {
+        puts "DRC [llength $boxes] $why [lrange $boxes 0 2]"
+        incr n [llength $boxes]
+    }
+    puts "DRC total $n"
+}
+quit -noprompt
