@@ -83,6 +83,16 @@ proc via {type x1 y1 x2 y2} {
     lappend vias [list $type $xa $ya $xb $yb]
 }
 
+# A via whose metals grow along x only, for a gate pad that is wider than it is tall
+proc via_x {type x y} {
+    global vias via_metals
+    lassign $via_metals($type) lower upper
+    set h 0.13
+    rect $lower [expr {$x - $h - 0.06}] [expr {$y - $h}] [expr {$x + $h + 0.06}] [expr {$y + $h}]
+    rect $upper [expr {$x - $h - 0.06}] [expr {$y - $h}] [expr {$x + $h + 0.06}] [expr {$y + $h}]
+    lappend vias [list $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
 # Square via of the minimum size centred on (x, y)
 array set via_size {via1 0.26 via2 0.28 via3 0.32 mcon 0.17}
 proc dot {type x y} {
@@ -112,11 +122,11 @@ proc place {cell name x y {orient 0}} {
 
 # One transistor from the kit's generator, centred on (x, y), with met1 on the bottom of its
 # ring. Returns its strips, gate pads, ring and the ring's met1.
-proc mos {type name w l nf x y {orient 0}} {
+proc mos {type name w l nf x y {orient 0} {extra {}}} {
     global pitch pitch1 pad_gap
     set fw [expr {double($w) / $nf}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__$type \
-        w [g5 $fw] l $l nf $nf guard 1 viagb 100]
+        w [g5 $fw] l $l nf $nf guard 1 viagb 100 {*}$extra]
     place $cell $name $x $y $orient
     set p [expr {$nf == 1 ? $pitch1($type) : $pitch($type)}]
     set strips {}
@@ -180,6 +190,21 @@ proc strip_vias {d type parity y1 y2} {
     }
 }
 
+# Array rows carry one dummy finger at each end. The end strips join the odd strips, so each
+# dummy has its source and drain on one net.
+proc row_vias {d type set y1 y2} {
+    set half [expr {$type eq "via1" ? 0.13 : 0.16}]
+    set last [expr {[llength [dict get $d strips]] - 1}]
+    set i 0
+    foreach sx [dict get $d strips] {
+        set outer [expr {$i % 2 == 1 || $i == 0 || $i == $last}]
+        if {($set eq "outer") == $outer} {
+            via $type [expr {$sx - $half}] $y1 [expr {$sx + $half}] $y2
+        }
+        incr i
+    }
+}
+
 proc span {d {extra 0.3}} {
     set s [dict get $d strips]
     return [list [expr {[lindex $s 0] - $extra}] [expr {[lindex $s end] + $extra}]]
@@ -227,9 +252,9 @@ proc label_on {net layer x1 y1 x2 y2} {
 load pa_core -silent
 
 # SWITCH ARRAYS
-# Row-wise centroid as a first cut: each segment is one row of fingers, switch under cascode,
-# centred on its side's column, with the P and N sides mirrored about x = 0. The wide rows sit
-# at the bottom, segment 5 first.
+# Row-wise centroid as a first cut, not a common-centroid interleave: each segment is one row
+# of fingers, switch under cascode, centred on its side's column, with a dummy finger at each
+# end. The P and N sides are mirrored about x = 0, and the wide rows sit at the bottom.
 set sw_fw [expr {double($sw_w) / $sw_nf}]
 set cas_fw [expr {double($cas_w) / $cas_nf}]
 set sw_half [expr {$sw_fw / 2 + 0.87 + 0.125}]
@@ -237,7 +262,7 @@ set cas_half [expr {$cas_fw / 2 + 1.11 + 0.185}]
 set row_gap 1.5
 set row_pitch [expr {2 * $sw_half + 2 * $cas_half + 2 * $row_gap}]
 set top_units [expr {1 << ($bits - 1)}]
-set array_half [expr {$top_units * $cas_nf * $pitch(nfet_g5v0d10v5) / 2.0 + 1.2}]
+set array_half [expr {($top_units * $cas_nf + 2) * $pitch(nfet_g5v0d10v5) / 2.0 + 1.2}]
 
 set centre_half 26.0
 set drn_in [expr {$centre_half + 1.0}]
@@ -258,8 +283,10 @@ foreach s {-1 1} side {P N} {
         set units [expr {1 << $k}]
         set ys [expr {$array_y0 + $row * $row_pitch + $sw_half}]
         set yc [expr {$ys + $sw_half + $row_gap + $cas_half}]
-        set sw [mos nfet_01v8 MS$side$k [expr {$sw_w * $units}] $sw_l [expr {$sw_nf * $units}] $xa $ys $orient]
-        set cas [mos nfet_g5v0d10v5 MC$side$k [expr {$cas_w * $units}] $cas_l [expr {$cas_nf * $units}] $xa $yc $orient]
+        set sw_fingers [expr {$sw_nf * $units + 2}]
+        set cas_fingers [expr {$cas_nf * $units + 2}]
+        set sw [mos nfet_01v8 MS$side$k [expr {$sw_fw * $sw_fingers}] $sw_l $sw_fingers $xa $ys $orient {viagt 100}]
+        set cas [mos nfet_g5v0d10v5 MC$side$k [expr {$cas_fw * $cas_fingers}] $cas_l $cas_fingers $xa $yc $orient]
         lassign [span $sw] sx1 sx2
         lassign [span $cas] cx1 cx2
         set swh [dict get $sw h]
@@ -267,19 +294,19 @@ foreach s {-1 1} side {P N} {
 
         # switch sources and ring to VSS
         rect m2 $sx1 [expr {$ys - $swh - 1.0}] $sx2 [expr {$ys - 0.15}]
-        strip_vias $sw via1 0 [expr {$ys - $swh + 0.1}] [expr {$ys - 0.25}]
-        strip_vias $sw via2 1 [expr {$ys - $swh + 0.1}] [expr {$ys - 0.3}]
+        row_vias $sw via1 outer [expr {$ys - $swh + 0.1}] [expr {$ys - 0.25}]
+        row_vias $sw via2 inner [expr {$ys - $swh + 0.1}] [expr {$ys - 0.3}]
         ring_via $sw
 
         # middle node: one met2 plate from switch drains to cascode sources
         rect m2 [expr {min($sx1, $cx1)}] [expr {$ys + 0.15}] [expr {max($sx2, $cx2)}] [expr {$yc - 0.2}]
-        strip_vias $sw via1 1 [expr {$ys + 0.25}] [expr {$ys + $swh - 0.1}]
-        strip_vias $cas via1 0 [expr {$yc - $cash + 0.1}] [expr {$yc - 0.3}]
+        row_vias $sw via1 inner [expr {$ys + 0.25}] [expr {$ys + $swh - 0.1}]
+        row_vias $cas via1 outer [expr {$yc - $cash + 0.1}] [expr {$yc - 0.3}]
 
         # cascode drains up to met3
         rect m2 $cx1 [expr {$yc + 0.1}] $cx2 [expr {$yc + $cash}]
-        strip_vias $cas via1 1 [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
-        strip_vias $cas via2 0 [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
+        row_vias $cas via1 inner [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
+        row_vias $cas via2 outer [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
 
         # met3: drain bar inward to the trunk, VSS bar outward to the VSS trunk
         if {$s < 0} {
@@ -290,23 +317,58 @@ foreach s {-1 1} side {P N} {
             rect m3 $sx1 [expr {$ys - $sw_half}] $vss_out [expr {$ys + $sw_half - 0.3}]
         }
 
-        # switch gates: both pad rows joined outside the ring, labelled there
+        # switch gates
+        # The switch's pads alternate between the rows, the outer dummy's at the bottom and the
+        # inner dummy's at the top. The top row leaves outward and the bottom row inward, and
+        # they meet over the ring. Each dummy's pad runs into the VSS ring's met1.
+        set pads [dict get $sw pads]
+        set last [expr {[llength $pads] - 1}]
+        set outer_j [expr {$s < 0 ? 0 : $last}]
+        set inner_j [expr {$s < 0 ? $last : 0}]
         set ring_sw [dict get $sw ring]
-        set jx [expr {$xa + $s * ($ring_sw + 0.55)}]
-        set yt [gate_bar $sw top $jx]
-        set yb [gate_bar $sw bot $jx]
-        rect m1 [expr {$jx - 0.2}] [expr {$yb - 0.115}] [expr {$jx + 0.2}] [expr {$yt + 0.115}]
+        set jo [expr {$xa + $s * ($ring_sw + 0.55)}]
+        set ji [expr {$xa - $s * ($ring_sw + 0.55)}]
+        set real_x [lrange $pads 1 end-1]
+        set top_x {}
+        set bot_x {}
+        set j 1
+        foreach px $real_x {
+            if {($j % 2 == 0) == ($s < 0)} {lappend bot_x $px} else {lappend top_x $px}
+            incr j
+        }
+        lassign [dict get $sw top] t1 t2
+        lassign [dict get $sw bot] b1 b2
+        set y_route [expr {$ys + $sw_half + 0.5}]
+        rect m1 [expr {min([lindex $top_x 0] - 0.23, $jo)}] $t1 [expr {max([lindex $top_x end] + 0.23, $jo)}] $t2
+        rect m1 [expr {min([lindex $bot_x 0] - 0.23, $ji)}] $b1 [expr {max([lindex $bot_x end] + 0.23, $ji)}] $b2
+        rect m1 [expr {$jo - 0.2}] $t1 [expr {$jo + 0.2}] [expr {$y_route + 0.15}]
+        rect m1 [expr {$ji - 0.2}] $b1 [expr {$ji + 0.2}] [expr {$y_route + 0.15}]
+        rect m1 $ji [expr {$y_route - 0.15}] $jo [expr {$y_route + 0.15}]
         set pin [expr {$s < 0 ? "GP$k" : "GN$k"}]
-        label_on $pin m1 [expr {$jx - 0.2}] $yb [expr {$jx + 0.2}] $yt
+        label_on $pin m1 [expr {$jo - 0.2}] $t1 [expr {$jo + 0.2}] $y_route
+        set ox [lindex $pads $outer_j]
+        set ix [lindex $pads $inner_j]
+        rect m1 [expr {$ox - 0.145}] [expr {$ys - $swh - 0.75}] [expr {$ox + 0.145}] $b2
+        rect m1 [expr {$ix - 0.145}] $t1 [expr {$ix + 0.145}] [expr {$ys + $swh + 0.75}]
 
-        # cascode gates: both pad rows joined, then out to the VCASC trunk
-        set ring_cas [dict get $cas ring]
-        set jx [expr {$xa + $s * ($ring_cas + 0.55)}]
+        # cascode gates
+        # Only the top pads are joined, since each finger's poly runs between its two pads. The
+        # strap leaves over the top of the ring beside the dummy's pad, and each dummy's bottom
+        # pad takes a via to the middle-node plate, which its source and drain are on too.
+        set pads [dict get $cas pads]
+        set real_x [lrange $pads 1 end-1]
+        lassign [dict get $cas top] t1 t2
+        rect m1 [expr {[lindex $real_x 0] - 0.23}] $t1 [expr {[lindex $real_x end] + 0.23}] $t2
+        set ex [expr {$s < 0 ? [lindex $real_x 0] : [lindex $real_x end]}]
+        set y_exit [expr {$yc + $cas_half + 0.4}]
         set vx [expr {$s * $vcasc_x}]
-        set yt [gate_bar $cas top $vx]
-        set yb [gate_bar $cas bot $jx]
-        rect m1 [expr {$jx - 0.2}] [expr {$yb - 0.115}] [expr {$jx + 0.2}] [expr {$yt + 0.115}]
-        via via1 [expr {$vx - 0.13}] [expr {$yt - 0.13}] [expr {$vx + 0.13}] [expr {$yt + 0.13}]
+        rect m1 [expr {$ex - 0.23}] $t1 [expr {$ex + 0.23}] [expr {$y_exit + 0.2}]
+        rect m1 $ex [expr {$y_exit - 0.2}] $vx [expr {$y_exit + 0.2}]
+        via via1 [expr {$vx - 0.13}] [expr {$y_exit - 0.13}] [expr {$vx + 0.13}] [expr {$y_exit + 0.13}]
+        lassign [dict get $cas bot] b1 b2
+        foreach dx [list [lindex $pads 0] [lindex $pads end]] {
+            via_x via1 $dx [expr {($b1 + $b2) / 2.0}]
+        }
 
         incr row
     }
@@ -314,7 +376,7 @@ foreach s {-1 1} side {P N} {
     # trunks
     rect m3 [expr {$s * $drn_in}] [expr {$array_y0 + 2 * $sw_half + $row_gap + 0.3}] [expr {$s * $drn_out}] $array_top
     rect m3 [expr {$s * $vss_in}] 0 [expr {$s * $vss_out}] $array_top
-    rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] $array_top
+    rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] [expr {$array_top + 1.0}]
 }
 
 # VSS rail and the VCASC link under it
