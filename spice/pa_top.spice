@@ -9,24 +9,21 @@ xcore DRN_P DRN_N GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0 T3 T2 T1 T0
 xbias IREF EN VCASC VTAIL VOSCG VDDD VSS bias
 
 * ESTIMATED WIRE LOADS
-* About 2 fF a switch unit on each gate net, plus the run from the driver.
-cw_gp5 GP5 VSS 74f
-cw_gp4 GP4 VSS 42f
-cw_gp3 GP3 VSS 26f
-cw_gp2 GP2 VSS 18f
-cw_gp1 GP1 VSS 14f
-cw_gp0 GP0 VSS 12f
-cw_gn5 GN5 VSS 74f
-cw_gn4 GN4 VSS 42f
-cw_gn3 GN3 VSS 26f
-cw_gn2 GN2 VSS 18f
-cw_gn1 GN1 VSS 14f
-cw_gn0 GN0 VSS 12f
-cw_drn_p DRN_P VSS 100f
-cw_drn_n DRN_N VSS 100f
-cw_vcasc VCASC VSS 60f
-cw_vtail VTAIL VSS 20f
-cw_voscg VOSCG VSS 20f
+* The drawn core's extraction holds its own drain, gate and bias wiring. What stays is the
+* run from the driver's output stage to the core's edge on each gate net, since the driver
+* is not drawn yet.
+cw_gp5 GP5 VSS 10f
+cw_gp4 GP4 VSS 10f
+cw_gp3 GP3 VSS 10f
+cw_gp2 GP2 VSS 10f
+cw_gp1 GP1 VSS 10f
+cw_gp0 GP0 VSS 10f
+cw_gn5 GN5 VSS 10f
+cw_gn4 GN4 VSS 10f
+cw_gn3 GN3 VSS 10f
+cw_gn2 GN2 VSS 10f
+cw_gn1 GN1 VSS 10f
+cw_gn0 GN0 VSS 10f
 .ends pa_analog
 
 .subckt pa_top RFIN_P RFIN_N DRN_P DRN_N REQ5 REQ4 REQ3 REQ2 REQ1 REQ0 CLK RST_N EN
