@@ -27,7 +27,7 @@ set trim_l 0.5
 set res_l 40       ;# RMID, RTA..RTD, res_high_po 0.35 um
 
 # Strip pitch and gate-pad offset of the kit's generators at the lengths above. A change of
-# length moves them, and check_ring stops the script when the drawn ring disagrees.
+# length moves them, and mos stops the script when the drawn ring disagrees.
 set pitch(nfet_01v8) 0.48
 set pitch1(nfet_01v8) 0.44
 set pitch1(pfet_01v8) 0.47
@@ -38,9 +38,11 @@ set pad_gap(nfet_g5v0d10v5) 0.16
 
 # METAL WIDTHS
 # The drains carry about 36 mA DC at the top entry and 100 mA peaks. The kit's techlef gives
-# 2.8 mA/um (met1, met2) and 6.8 mA/um (met3) at 90 C; we size for 1 mA/um and 2.4 mA/um,
-# a third of that, so each drain trunk is 16 um of met3 and each row's bar is the cascode's
-# full height (8 um, for segment 5's 18 mA).
+# 2.8 mA/um (met1, met2) and 6.8 mA/um (met3, met4) at 90 C; we size for a third of that,
+# 1 mA/um and 2.4 mA/um. Each drain trunk is 16 um of met3 (38 mA), and each row's drain bar
+# is met3 and met4 over the drain half of its cascode, 3.8 um each (18 mA for segment 5's
+# share). The bar stays off the lower half, where it would load the drain with the middle
+# node's plate.
 set drn_trunk 16
 set vss_trunk 16
 
@@ -308,12 +310,16 @@ foreach s {-1 1} side {P N} {
         row_vias $cas via1 inner [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
         row_vias $cas via2 outer [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
 
-        # met3: drain bar inward to the trunk, VSS bar outward to the VSS trunk
+        # drain bar inward to the trunk on met3 and met4, VSS bar outward to the VSS trunk
+        set x_drn [expr {$s < 0 ? $cx1 : $cx2}]
+        set x_trunk [expr {$s * $drn_in}]
+        foreach layer {m3 m4} {
+            rect $layer $x_drn [expr {$yc + 0.2}] $x_trunk [expr {$yc + $cas_half}]
+        }
+        via via3 $x_drn [expr {$yc + 1.4}] [expr {$s * ($drn_in + $drn_trunk - 0.5)}] [expr {$yc + 3.0}]
         if {$s < 0} {
-            rect m3 $cx1 [expr {$yc - $cas_half + 0.3}] [expr {-$drn_in}] [expr {$yc + $cas_half}]
             rect m3 $sx2 [expr {$ys - $sw_half}] [expr {-$vss_out}] [expr {$ys + $sw_half - 0.3}]
         } else {
-            rect m3 $cx2 [expr {$yc - $cas_half + 0.3}] $drn_in [expr {$yc + $cas_half}]
             rect m3 $sx1 [expr {$ys - $sw_half}] $vss_out [expr {$ys + $sw_half - 0.3}]
         }
 
@@ -383,7 +389,10 @@ foreach s {-1 1} side {P N} {
 rect m3 [expr {-$vss_out}] 0 $vss_out $rail_top
 rect m2 [expr {-$vcasc_x - 0.5}] 0.5 [expr {$vcasc_x + 0.5}] 1.5
 label_on VCASC m2 [expr {-$vcasc_x - 0.5}] 2 [expr {-$vcasc_x + 0.5}] 3
+# Each side's VSS trunk is labelled, because the level above joins VSS at both. The rail under the
+# core then carries only the centre's current and the imbalance between the sides.
 label_on VSS m3 [expr {-$vss_out}] 0 [expr {-$vss_in}] $rail_top
+label_on VSS m3 $vss_in 0 $vss_out $rail_top
 
 # TAIL GATE SWITCHES
 # One group of five thin devices for each tail unit: an inverter (MIN, MIP) and the gate
