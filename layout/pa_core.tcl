@@ -266,7 +266,18 @@ set row_pitch [expr {2 * $sw_half + 2 * $cas_half + 2 * $row_gap}]
 set top_units [expr {1 << ($bits - 1)}]
 set array_half [expr {($top_units * $cas_nf + 2) * $pitch(nfet_g5v0d10v5) / 2.0 + 1.2}]
 
-set centre_half 26.0
+# The centre holds the pair's isolated well and, under it, the tail units
+proc ring_of {nf} {
+    global pitch
+    return [expr {$nf / 2.0 * $pitch(nfet_g5v0d10v5) + 0.815}]
+}
+set well_margin 2.0
+set pair_ring [ring_of $pair_nf]
+set pair_x [expr {$pair_ring + 1.2}]
+set well_x [expr {$pair_x + $pair_ring + 0.2 + $well_margin}]
+set unit_ring [ring_of $unit_nf]
+set unit_pitch [expr {2 * $unit_ring + 1.55}]
+set centre_half [expr {max($well_x + 0.55, 2 * $unit_pitch + 1.0) + 1.5}]
 set drn_in [expr {$centre_half + 1.0}]
 set drn_out [expr {$drn_in + $drn_trunk}]
 set array_x [expr {$drn_out + 1.5 + $array_half}]
@@ -417,7 +428,10 @@ set group_devices {
     MTP pfet_01v8 gsw_w gsp_l VTAIL tg tb VDDD top
     MTN nfet_01v8 gsw_w gsw_l VTAIL tg T VSS bot
 }
-set group_x {-22.5 -3.5 3.5 22.5}
+# The outer units' gates and the VDDD riser stay clear of the inner groups' tracks
+set unit_gate_outer [expr {max(2 * $unit_pitch, 3.5 + 4 * 3.4 + 1.9)}]
+set vddd_x [expr {-($unit_gate_outer + 0.8)}]
+set group_x [list [expr {$vddd_x - 2.7}] -3.5 3.5 [expr {-$vddd_x + 2.7}]]
 set group_dir {-1 -1 1 1}
 
 proc pin_y {net group} {
@@ -476,8 +490,12 @@ for {set g 0} {$g < 4} {incr g} {
 set unit_fw [expr {double($unit_w) / $unit_nf}]
 set unit_h [expr {$unit_fw / 2.0}]
 set tail_y [expr {18.0 + $unit_h + 1.3}]
-set unit_x {-14.25 -4.75 4.75 14.25}
-set unit_gate_x {-19.0 -9.5 9.5 19.0}
+set unit_x {}
+set unit_gate_x {}
+foreach position {-1.5 -0.5 0.5 1.5} {
+    lappend unit_x [expr {$position * $unit_pitch}]
+}
+set unit_gate_x [list -$unit_gate_outer -$unit_pitch $unit_pitch $unit_gate_outer]
 for {set i 0} {$i < 4} {incr i} {
     set xu [lindex $unit_x $i]
     set d [mos nfet_g5v0d10v5 MTU$i $unit_w $unit_l $unit_nf $xu $tail_y]
@@ -499,8 +517,9 @@ for {set i 0} {$i < 4} {incr i} {
     drop m2 $gx $gy $tg_y
     track_use tg$i $gx
 }
-rect m3 -18.6 [expr {$tail_y + 0.2}] 18.6 [expr {$tail_y + $unit_h + 0.5}]
-rect m3 -18.6 [expr {$tail_y - $unit_h - 0.5}] 18.6 [expr {$tail_y - 0.3}]
+set units_half [expr {1.5 * $unit_pitch + $unit_ring - 0.4}]
+rect m3 -$units_half [expr {$tail_y + 0.2}] $units_half [expr {$tail_y + $unit_h + 0.5}]
+rect m3 -$units_half [expr {$tail_y - $unit_h - 0.5}] $units_half [expr {$tail_y - 0.3}]
 drop m2 0 [expr {$tail_y - 5.0}] $rail_y 1.0
 dot via2 0 [expr {$tail_y - 5.0}]
 
@@ -509,10 +528,7 @@ dot via2 0 [expr {$tail_y - 5.0}]
 # and each device's own p-tap ring tied to its sources.
 set pair_fw [expr {double($pair_w) / $pair_nf}]
 set pair_h [expr {$pair_fw / 2.0}]
-set pair_ring [expr {$pair_nf / 2.0 * $pitch(nfet_g5v0d10v5) + 0.815}]
-set pair_x [expr {$pair_ring + 1.2}]
 set unit_top [expr {$tail_y + $unit_h + 1.3}]
-set well_margin 2.0
 set pair_y [expr {$unit_top + 1.6 + 0.55 + $well_margin + $pair_h + 1.3}]
 
 foreach s {-1 1} name {MOP MON} og {og_p og_n} {
@@ -552,16 +568,17 @@ set tail_riser_y [expr {$pair_y - 3.0}]
 dot via2 0 $tail_riser_y
 
 # deep n-well and its ring, tied to VDDD at the bottom left
-set well_x [expr {$pair_x + $pair_ring + 0.2 + $well_margin}]
 set well_y1 [expr {$pair_y - $pair_h - 1.3 - $well_margin}]
 set well_y2 [expr {$pair_y + $pair_h + 1.3 + $well_margin}]
 box values [g5 -$well_x]um [g5 $well_y1]um [g5 $well_x]um [g5 $well_y2]um
 sky130::mvdeep_nwell_draw
-set vx -19.8
+set vx $vddd_x
+set tx [expr {max($vx, -$well_x + 0.8)}]
 set ly [expr {$well_y1 - 0.03}]
-rect li [expr {$vx - 0.3}] [expr {$ly - 0.085}] [expr {$vx + 0.3}] [expr {$ly + 0.085}]
-dot mcon $vx $ly
-rect m1 [expr {$vx - 0.2}] [expr {$ly + 0.1}] [expr {$vx + 0.2}] [expr {$ly - 1.2}]
+rect li [expr {$tx - 0.3}] [expr {$ly - 0.085}] [expr {$tx + 0.3}] [expr {$ly + 0.085}]
+dot mcon $tx $ly
+rect m1 [expr {$tx - 0.2}] [expr {$ly + 0.1}] [expr {$tx + 0.2}] [expr {$ly - 1.2}]
+rect m1 [expr {$vx - 0.2}] [expr {$ly - 1.2}] [expr {$tx + 0.2}] [expr {$ly - 0.8}]
 dot via1 $vx [expr {$ly - 1.0}]
 drop m2 $vx [expr {$ly - 1.0}] $track_y(VDDD) 0.6
 track_use VDDD $vx
@@ -645,7 +662,12 @@ proc strip_drop {m net} {
 set mim_gap 4.5
 
 # trim switches on the axis
-set mtr_x {26.6 -30.9 0}
+set mtr_half {}
+foreach nf $trim_nf {
+    lappend mtr_half [expr {[ring_of $nf] + 0.2}]
+}
+lassign $mtr_half half0 half1 half2
+set mtr_x [list [expr {$half2 + 2.5 + $half0}] [expr {-($half2 + 2.5 + $half1)}] 0]
 for {set i 0} {$i < 3} {incr i} {
     set w [lindex $trim_w $i]
     set nf [lindex $trim_nf $i]
@@ -681,8 +703,8 @@ for {set i 0} {$i < 3} {incr i} {
     rect m2 [expr {$jx - 0.2}] [expr {$gy - 0.6}] [expr {$jx + 0.2}] [expr {$gy + 0.2}]
     label_on TRIM$i m2 [expr {$jx - 0.2}] [expr {$gy - 0.6}] [expr {$jx + 0.2}] [expr {$gy + 0.2}]
 }
-set mtr_edge_p [expr {-30.9 - 11.2}]
-set mtr_edge_n [expr {26.6 + 6.2}]
+set mtr_edge_p [expr {[lindex $mtr_x 1] - $half1 - 1.2}]
+set mtr_edge_n [expr {[lindex $mtr_x 0] + $half0 + 0.5}]
 
 # coupling, tank and trim capacitors, the P side mirrored onto the N side
 foreach s {-1 1} side {P N} {
