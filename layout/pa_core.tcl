@@ -761,12 +761,15 @@ foreach s {-1 1} side {P N} {
     set res_x($side) [expr {$x + $s * ($mim_gap + 0.5)}]
 }
 
-# tail capacitor beyond the P-side trims
-set x [expr {$res_x(P) - $ctail_side / 2.0}]
-set m [mim CTAIL $ctail_side $x $row_y h]
-top_drop $m tail $x 0.6
-strip_drop $m VSS
-set res_x(P) [expr {$x - $ctail_side / 2.0 - $mim_gap}]
+# tail capacitor over the pair, rising on met4 to the channel
+set m [mim CTAIL $ctail_side 0 [expr {$well_y2 + 2.5}] 0]
+lassign [dict get $m top] x1 y1 x2 y2
+set x [expr {$x1 + 1.0}]
+drop m4 $x [expr {$y2 - 0.5}] $track_y(tail) 0.6
+track_use tail $x
+set x [dict get $m strip_x]
+drop m4 $x [expr {[lindex [dict get $m strip_y] 1] - 0.5}] $track_y(VSS) 0.48
+track_use VSS $x
 
 # RESISTORS
 # Upright res_high_po bars; the lower end drops straight down, the upper end on a lane beside.
