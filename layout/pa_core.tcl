@@ -39,13 +39,12 @@ set pad_gap(nfet_g5v0d10v5) 0.16
 # METAL WIDTHS
 # The drains carry about 36 mA DC at the top entry and 100 mA peaks. The kit's techlef gives
 # 2.8 mA/um (met1, met2) and 6.8 mA/um (met3, met4) at 90 C; we size for a third of that,
-# 1 mA/um and 2.4 mA/um. Each drain trunk is 16 um of met3 (38 mA), and each row's drain bar
-# is met3 and met4 over the drain half of its cascode, 3.8 um each (18 mA for segment 5's
-# share). The bar stays off the lower half, where it would load the drain with the middle
-# node's plate.
+# 1 mA/um and 2.4 mA/um. Each drain trunk is 16 um of met3 (38 mA). Each array row carries
+# about a quarter of that (16 units), and its drain bar is met3 and met4 over the drain half
+# of its cascodes, 3.8 um each (18 mA). The bar stays off the other half, where it would
+# load the drain with the middle node's plate.
 set drn_trunk 16
 set vss_trunk 16
-
 
 # HELPERS
 set vias {}
@@ -83,16 +82,6 @@ proc via {type x1 y1 x2 y2} {
     rect $lower [expr {$xa - $la}] [expr {$ya - $la - $ly}] [expr {$xb + $la}] [expr {$yb + $la + $ly}]
     rect $upper [expr {$xa - $ua}] [expr {$ya - $ua - $uy}] [expr {$xb + $ua}] [expr {$yb + $ua + $uy}]
     lappend vias [list $type $xa $ya $xb $yb]
-}
-
-# A via whose metals grow along x only, for a gate pad that is wider than it is tall
-proc via_x {type x y} {
-    global vias via_metals
-    lassign $via_metals($type) lower upper
-    set h 0.13
-    rect $lower [expr {$x - $h - 0.06}] [expr {$y - $h}] [expr {$x + $h + 0.06}] [expr {$y + $h}]
-    rect $upper [expr {$x - $h - 0.06}] [expr {$y - $h}] [expr {$x + $h + 0.06}] [expr {$y + $h}]
-    lappend vias [list $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 
 # Square via of the minimum size centred on (x, y)
@@ -192,21 +181,6 @@ proc strip_vias {d type parity y1 y2} {
     }
 }
 
-# Array rows carry one dummy finger at each end. The end strips join the odd strips, so each
-# dummy has its source and drain on one net.
-proc row_vias {d type set y1 y2} {
-    set half [expr {$type eq "via1" ? 0.13 : 0.16}]
-    set last [expr {[llength [dict get $d strips]] - 1}]
-    set i 0
-    foreach sx [dict get $d strips] {
-        set outer [expr {$i % 2 == 1 || $i == 0 || $i == $last}]
-        if {($set eq "outer") == $outer} {
-            via $type [expr {$sx - $half}] $y1 [expr {$sx + $half}] $y2
-        }
-        incr i
-    }
-}
-
 proc span {d {extra 0.3}} {
     set s [dict get $d strips]
     return [list [expr {[lindex $s 0] - $extra}] [expr {[lindex $s end] + $extra}]]
@@ -254,23 +228,54 @@ proc label_on {net layer x1 y1 x2 y2} {
 load pa_core -silent
 
 # SWITCH ARRAYS
-# Row-wise centroid as a first cut, not a common-centroid interleave: each segment is one row
-# of fingers, switch under cascode, centred on its side's column, with a dummy finger at each
-# end. The P and N sides are mirrored about x = 0, and the wide rows sit at the bottom.
-set sw_fw [expr {double($sw_w) / $sw_nf}]
-set cas_fw [expr {double($cas_w) / $cas_nf}]
-set sw_half [expr {$sw_fw / 2 + 0.87 + 0.125}]
-set cas_half [expr {$cas_fw / 2 + 1.11 + 0.185}]
-set row_gap 1.5
-set row_pitch [expr {2 * $sw_half + 2 * $cas_half + 2 * $row_gap}]
-set top_units [expr {1 << ($bits - 1)}]
-set array_half [expr {($top_units * $cas_nf + 2) * $pitch(nfet_g5v0d10v5) / 2.0 + 1.2}]
-
-# The centre holds the pair's isolated well and, under it, the tail units
+# Each side is a common-centroid array of unit cells, a switch beside its cascode, in four
+# rows of 16 columns with a shorted dummy cell at each row end. Slots pair off through the
+# array's centre, so each segment's centroid sits there; segment 0 and the spare slot share
+# the central pair, and the spare is a shorted dummy. Rows 0 and 1 face a routing channel
+# between them, as do rows 2 and 3. Each cell drops its gate and its middle node to its
+# channel's tracks, and the two channels join on links outside the array. The N side
+# mirrors the P side about x = 0.
 proc ring_of {nf} {
     global pitch
     return [expr {$nf / 2.0 * $pitch(nfet_g5v0d10v5) + 0.815}]
 }
+set sw_fw [expr {double($sw_w) / $sw_nf}]
+set cas_fw [expr {double($cas_w) / $cas_nf}]
+set sw_half [expr {$sw_fw / 2 + 0.87 + 0.125}]
+set cas_half [expr {$cas_fw / 2 + 1.11 + 0.185}]
+set sw_ring [expr {$sw_nf / 2.0 * $pitch(nfet_01v8) + 0.655}]
+set cas_ring [ring_of $cas_nf]
+set cell_pitch [expr {2 * ($cas_ring + 0.185) + 1.0}]
+set columns 16
+set rows 4
+set row_gap 1.5
+set track_pitch 0.9
+set channel_h [expr {2 * $bits * $track_pitch + 1.0}]
+set pair_h [expr {4 * $cas_half + 2 * $row_gap + 4 * $sw_half + 0.6 + $channel_h}]
+set pair_gap 3.0
+set link_pitch 0.8
+set array_half [expr {($columns + 2) * $cell_pitch / 2.0}]
+set links_width [expr {0.8 + 2 * $bits * $link_pitch}]
+
+# slot of each segment: a ruler sequence over half the slots, mirrored through the centre
+set half_order {}
+for {set c 0} {$c < $columns} {incr c} {lappend half_order [list 0 $c]}
+for {set c [expr {$columns / 2}]} {$c < $columns} {incr c} {lappend half_order [list 1 $c]}
+for {set c 0} {$c < $columns / 2} {incr c} {lappend half_order [list 1 $c]}
+set i 0
+foreach slot $half_order {
+    lassign $slot r c
+    set n [expr {$i + 1}]
+    set k $bits
+    while {$n % 2 == 0} {set n [expr {$n / 2}]; incr k -1}
+    set seg [expr {$k - 1}]
+    set slot_seg($r,$c) $seg
+    set mirror "[expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}]"
+    set slot_seg($mirror) [expr {$seg == 0 ? "spare" : $seg}]
+    incr i
+}
+
+# The centre holds the pair's isolated well and, under it, the tail units
 set well_margin 2.0
 set pair_ring [ring_of $pair_nf]
 set pair_x [expr {$pair_ring + 1.2}]
@@ -281,117 +286,157 @@ set centre_half [expr {max($well_x + 0.55, 2 * $unit_pitch + 1.0) + 1.5}]
 set drn_in [expr {$centre_half + 1.0}]
 set drn_out [expr {$drn_in + $drn_trunk}]
 set array_x [expr {$drn_out + 1.5 + $array_half}]
-set vcasc_x [expr {$array_x + $array_half + 2.0}]
+set vcasc_x [expr {$array_x + $array_half + $links_width + 1.0}]
 set vss_in [expr {$vcasc_x + 1.0}]
 set vss_out [expr {$vss_in + $vss_trunk}]
 set rail_top 4.0
-set array_y0 [expr {15.5 - $sw_half}]
-set array_top [expr {$array_y0 + $bits * $row_pitch - $row_gap}]
+set array_y0 19.0
+set array_top [expr {$array_y0 + 2 * $pair_h + $pair_gap}]
+
+# Li bands over both pad rows join a dummy's strips, gates and ring (VSS)
+proc short_dummy {d ring_li} {
+    set x [dict get $d x]
+    set y [dict get $d y]
+    set h [dict get $d h]
+    set r [expr {[dict get $d ring] - 0.1}]
+    foreach f {1 -1} {
+        rect li [expr {$x - $r}] [expr {$y + $f * ($h - 0.05)}] [expr {$x + $r}] [expr {$y + $f * ($h + $ring_li)}]
+    }
+}
 
 foreach s {-1 1} side {P N} {
     set orient [expr {$s < 0 ? "0" : "h"}]
     set xa [expr {$s * $array_x}]
-    set row 0
-    for {set k [expr {$bits - 1}]} {$k >= 0} {incr k -1} {
-        set units [expr {1 << $k}]
-        set ys [expr {$array_y0 + $row * $row_pitch + $sw_half}]
-        set yc [expr {$ys + $sw_half + $row_gap + $cas_half}]
-        set sw_fingers [expr {$sw_nf * $units + 2}]
-        set cas_fingers [expr {$cas_nf * $units + 2}]
-        set sw [mos nfet_01v8 MS$side$k [expr {$sw_fw * $sw_fingers}] $sw_l $sw_fingers $xa $ys $orient {viagt 100}]
-        set cas [mos nfet_g5v0d10v5 MC$side$k [expr {$cas_fw * $cas_fingers}] $cas_l $cas_fingers $xa $yc $orient]
-        lassign [span $sw] sx1 sx2
-        lassign [span $cas] cx1 cx2
-        set swh [dict get $sw h]
-        set cash [dict get $cas h]
-
-        # switch sources and ring to VSS
-        rect m2 $sx1 [expr {$ys - $swh - 1.0}] $sx2 [expr {$ys - 0.15}]
-        row_vias $sw via1 outer [expr {$ys - $swh + 0.1}] [expr {$ys - 0.25}]
-        row_vias $sw via2 inner [expr {$ys - $swh + 0.1}] [expr {$ys - 0.3}]
-        ring_via $sw
-
-        # middle node: one met2 plate from switch drains to cascode sources
-        rect m2 [expr {min($sx1, $cx1)}] [expr {$ys + 0.15}] [expr {max($sx2, $cx2)}] [expr {$yc - 0.2}]
-        row_vias $sw via1 inner [expr {$ys + 0.25}] [expr {$ys + $swh - 0.1}]
-        row_vias $cas via1 outer [expr {$yc - $cash + 0.1}] [expr {$yc - 0.3}]
-
-        # cascode drains up to met3
-        rect m2 $cx1 [expr {$yc + 0.1}] $cx2 [expr {$yc + $cash}]
-        row_vias $cas via1 inner [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
-        row_vias $cas via2 outer [expr {$yc + 0.25}] [expr {$yc + $cash - 0.15}]
-
-        # drain bar inward to the trunk on met3 and met4, VSS bar outward to the VSS trunk
-        set x_drn [expr {$s < 0 ? $cx1 : $cx2}]
-        set x_trunk [expr {$s * $drn_in}]
-        foreach layer {m3 m4} {
-            rect $layer $x_drn [expr {$yc + 0.2}] $x_trunk [expr {$yc + $cas_half}]
-        }
-        via via3 $x_drn [expr {$yc + 1.4}] [expr {$s * ($drn_in + $drn_trunk - 0.5)}] [expr {$yc + 3.0}]
-        if {$s < 0} {
-            rect m3 $sx2 [expr {$ys - $sw_half}] [expr {-$vss_out}] [expr {$ys + $sw_half - 0.3}]
+    for {set r 0} {$r < $rows} {incr r} {
+        # row geometry: d = 1 puts the cascode above the switch
+        set p [expr {$r / 2}]
+        set y_pair [expr {$array_y0 + $p * ($pair_h + $pair_gap)}]
+        set yc_low [expr {$y_pair + $cas_half}]
+        set ys_low [expr {$yc_low + $cas_half + $row_gap + $sw_half}]
+        set channel0 [expr {$ys_low + $sw_half + 0.3}]
+        set ys_high [expr {$channel0 + $channel_h + 0.3 + $sw_half}]
+        set yc_high [expr {$ys_high + $sw_half + $row_gap + $cas_half}]
+        if {$r % 2 == 0} {
+            set d -1; set ys $ys_low; set yc $yc_low; set lane 1.6
         } else {
-            rect m3 $sx1 [expr {$ys - $sw_half}] $vss_out [expr {$ys + $sw_half - 0.3}]
+            set d 1; set ys $ys_high; set yc $yc_high; set lane 2.4
+        }
+        set sw_extra [expr {$d > 0 ? {viagb 100} : {viagb 0 viagt 100}}]
+        for {set t 0} {$t < $bits} {incr t} {
+            set track_y(GP$side$t.$p) [expr {$channel0 + 0.5 + $t * $track_pitch}]
+            set track_y(SW$side$t.$p) [expr {$channel0 + 0.5 + ($bits + $t) * $track_pitch}]
         }
 
-        # switch gates
-        # The switch's pads alternate between the rows, the outer dummy's at the bottom and the
-        # inner dummy's at the top. The top row leaves outward and the bottom row inward, and
-        # they meet over the ring. Each dummy's pad runs into the VSS ring's met1.
-        set pads [dict get $sw pads]
-        set last [expr {[llength $pads] - 1}]
-        set outer_j [expr {$s < 0 ? 0 : $last}]
-        set inner_j [expr {$s < 0 ? $last : 0}]
-        set ring_sw [dict get $sw ring]
-        set jo [expr {$xa + $s * ($ring_sw + 0.55)}]
-        set ji [expr {$xa - $s * ($ring_sw + 0.55)}]
-        set real_x [lrange $pads 1 end-1]
-        set top_x {}
-        set bot_x {}
-        set j 1
-        foreach px $real_x {
-            if {($j % 2 == 0) == ($s < 0)} {lappend bot_x $px} else {lappend top_x $px}
-            incr j
-        }
-        lassign [dict get $sw top] t1 t2
-        lassign [dict get $sw bot] b1 b2
-        set y_route [expr {$ys + $sw_half + 0.5}]
-        rect m1 [expr {min([lindex $top_x 0] - 0.23, $jo)}] $t1 [expr {max([lindex $top_x end] + 0.23, $jo)}] $t2
-        rect m1 [expr {min([lindex $bot_x 0] - 0.23, $ji)}] $b1 [expr {max([lindex $bot_x end] + 0.23, $ji)}] $b2
-        rect m1 [expr {$jo - 0.2}] $t1 [expr {$jo + 0.2}] [expr {$y_route + 0.15}]
-        rect m1 [expr {$ji - 0.2}] $b1 [expr {$ji + 0.2}] [expr {$y_route + 0.15}]
-        rect m1 $ji [expr {$y_route - 0.15}] $jo [expr {$y_route + 0.15}]
-        set pin [expr {$s < 0 ? "GP$k" : "GN$k"}]
-        label_on $pin m1 [expr {$jo - 0.2}] $t1 [expr {$jo + 0.2}] $y_route
-        set ox [lindex $pads $outer_j]
-        set ix [lindex $pads $inner_j]
-        rect m1 [expr {$ox - 0.145}] [expr {$ys - $swh - 0.75}] [expr {$ox + 0.145}] $b2
-        rect m1 [expr {$ix - 0.145}] $t1 [expr {$ix + 0.145}] [expr {$ys + $swh + 0.75}]
+        set pad_min {}
+        set pad_max {}
+        for {set c 0} {$c < $columns + 2} {incr c} {
+            set xc [expr {$xa - $s * ($c - ($columns + 1) / 2.0) * $cell_pitch}]
+            set real [expr {$c > 0 && $c <= $columns}]
+            set seg [expr {$real ? $slot_seg($r,[expr {$c - 1}]) : "dummy"}]
+            set name "$side${r}_$c"
+            set sw [mos nfet_01v8 MS$name $sw_w $sw_l $sw_nf $xc $ys $orient $sw_extra]
+            set cas [mos nfet_g5v0d10v5 MC$name $cas_w $cas_l $cas_nf $xc $yc $orient {viagb 0}]
+            set swh [dict get $sw h]
+            set cash [dict get $cas h]
+            lassign [span $sw] sx1 sx2
+            lassign [span $cas] cx1 cx2
+            set far_pads [expr {$d > 0 ? "top" : "bot"}]
+            if {$seg eq "dummy" || $seg eq "spare"} {
+                short_dummy $sw 0.75
+                foreach row {top bot} {gate_bar $sw $row}
+                if {$seg eq "dummy"} {
+                    short_dummy $cas 0.95
+                    continue
+                }
+                # the spare cascode sits on the VCASC strap: its strips join the pad row
+                rect m1 $cx1 [expr {$yc + $d * ($cash - 0.1)}] $cx2 [expr {$yc + $d * ($cash + 0.2)}]
+                continue
+            }
+            foreach px [dict get $cas pads] {
+                if {$pad_min eq "" || $px < $pad_min} {set pad_min $px}
+                if {$pad_max eq "" || $px > $pad_max} {set pad_max $px}
+            }
 
-        # cascode gates
-        # Only the top pads are joined, since each finger's poly runs between its two pads. The
-        # strap leaves over the top of the ring beside the dummy's pad, and each dummy's bottom
-        # pad takes a via to the middle-node plate, which its source and drain are on too.
-        set pads [dict get $cas pads]
-        set real_x [lrange $pads 1 end-1]
-        lassign [dict get $cas top] t1 t2
-        rect m1 [expr {[lindex $real_x 0] - 0.23}] $t1 [expr {[lindex $real_x end] + 0.23}] $t2
-        set ex [expr {$s < 0 ? [lindex $real_x 0] : [lindex $real_x end]}]
-        set y_exit [expr {$yc + $cas_half + 0.4}]
+            # switch sources and ring to VSS, on the side away from the cascode
+            rect m2 $sx1 [expr {$ys - $d * 0.15}] $sx2 [expr {$ys - $d * ($swh + 1.0)}]
+            strip_vias $sw via1 0 [expr {$ys - $d * 0.25}] [expr {$ys - $d * ($swh - 0.1)}]
+            strip_vias $sw via2 1 [expr {$ys - $d * 0.3}] [expr {$ys - $d * ($swh - 0.1)}]
+            set ring_y [expr {$ys - $d * ($swh + 0.785)}]
+            set rm [expr {$sw_ring - 0.11 - 0.1}]
+            via via1 [expr {$xc - $rm}] [expr {$ring_y - 0.13}] [expr {$xc + $rm}] [expr {$ring_y + 0.13}]
+
+            # middle node plate, out to its lane and down to the channel
+            set lane_sw [expr {$xc - $s * $lane}]
+            rect m2 [expr {min($sx1, $cx1, $lane_sw - 0.15)}] [expr {$ys + $d * 0.15}] \
+                [expr {max($sx2, $cx2, $lane_sw + 0.15)}] [expr {$yc - $d * 0.2}]
+            strip_vias $sw via1 1 [expr {$ys + $d * 0.25}] [expr {$ys + $d * ($swh - 0.1)}]
+            strip_vias $cas via1 0 [expr {$yc - $d * 0.3}] [expr {$yc - $d * ($cash - 0.1)}]
+            set net SW$side$seg.$p
+            drop m2 $lane_sw [expr {$ys + $d * 0.5}] $track_y($net)
+            track_use $net $lane_sw
+
+            # cascode drains to the row's drain bar
+            rect m2 $cx1 [expr {$yc + $d * 0.1}] $cx2 [expr {$yc + $d * $cash}]
+            strip_vias $cas via1 1 [expr {$yc + $d * 0.25}] [expr {$yc + $d * ($cash - 0.15)}]
+            strip_vias $cas via2 0 [expr {$yc + $d * 0.25}] [expr {$yc + $d * ($cash - 0.15)}]
+
+            # switch gates: both pad rows joined in the gate lane, then to the channel
+            set lane_gp [expr {$xc + $s * $lane}]
+            set yt [gate_bar $sw top $lane_gp]
+            set yb [gate_bar $sw bot $lane_gp]
+            rect m1 [expr {$lane_gp - 0.2}] [expr {$yb - 0.115}] [expr {$lane_gp + 0.2}] [expr {$yt + 0.115}]
+            set yv [expr {$d > 0 ? $yb : $yt}]
+            dot via1 $lane_gp $yv
+            set net GP$side$seg.$p
+            drop m2 $lane_gp $yv $track_y($net)
+            track_use $net $lane_gp
+        }
+
+        # cascode gates: one met1 strap over the far pad row of the row, out over the ring
+        lassign [dict get $cas $far_pads] t1 t2
+        set a [expr {$pad_min - 0.23}]
+        set b [expr {$pad_max + 0.23}]
+        rect m1 $a $t1 $b $t2
+        set ex [expr {$s < 0 ? $a + 0.23 : $b - 0.23}]
+        set y_exit [expr {$yc + $d * ($cas_half + 0.4)}]
         set vx [expr {$s * $vcasc_x}]
-        rect m1 [expr {$ex - 0.23}] $t1 [expr {$ex + 0.23}] [expr {$y_exit + 0.2}]
+        rect m1 [expr {$ex - 0.23}] [expr {($t1 + $t2) / 2.0}] [expr {$ex + 0.23}] [expr {$y_exit + $d * 0.2}]
         rect m1 $ex [expr {$y_exit - 0.2}] $vx [expr {$y_exit + 0.2}]
         via via1 [expr {$vx - 0.13}] [expr {$y_exit - 0.13}] [expr {$vx + 0.13}] [expr {$y_exit + 0.13}]
-        lassign [dict get $cas bot] b1 b2
-        foreach dx [list [lindex $pads 0] [lindex $pads end]] {
-            via_x via1 $dx [expr {($b1 + $b2) / 2.0}]
-        }
 
-        incr row
+        # drain bar on met3 and met4 over the cascodes' far half, inward to the trunk
+        set x_cells [expr {$xa + $s * $array_half}]
+        set x_trunk [expr {$s * $drn_in}]
+        foreach layer {m3 m4} {
+            rect $layer $x_cells [expr {$yc + $d * 0.2}] $x_trunk [expr {$yc + $d * $cas_half}]
+        }
+        set yv1 [expr {$yc + $d * 1.4}]
+        set yv2 [expr {$yc + $d * 3.0}]
+        via via3 $x_cells $yv1 [expr {$s * ($drn_in + $drn_trunk - 0.5)}] $yv2
+
+        # VSS bar over the switches, outward to the VSS trunk
+        rect m3 [expr {$xa - $s * $array_half}] [expr {$ys - $sw_half + 0.15}] [expr {$s * $vss_out}] [expr {$ys + $sw_half - 0.15}]
+    }
+
+    # links between the two channels, outside the array, with the gate pins on them
+    for {set t 0} {$t < 2 * $bits} {incr t} {
+        set seg [expr {$t % $bits}]
+        set net [expr {$t < $bits ? "GP$side$seg" : "SW$side$seg"}]
+        set lx [expr {$s * ($array_x + $array_half + 0.8 + $t * $link_pitch)}]
+        set y0 $track_y($net.0)
+        set y1 $track_y($net.1)
+        drop m2 $lx $y0 $y1
+        dot via2 $lx $y0
+        track_use $net.0 $lx
+        track_use $net.1 $lx
+        if {$t < $bits} {
+            set pin [expr {$s < 0 ? "GP$seg" : "GN$seg"}]
+            label_on $pin m2 [expr {$lx - 0.15}] [expr {$y0 + 1.0}] [expr {$lx + 0.15}] [expr {$y0 + 2.0}]
+        }
     }
 
     # trunks
-    rect m3 [expr {$s * $drn_in}] [expr {$array_y0 + 2 * $sw_half + $row_gap + 0.3}] [expr {$s * $drn_out}] $array_top
+    rect m3 [expr {$s * $drn_in}] $array_y0 [expr {$s * $drn_out}] $array_top
     rect m3 [expr {$s * $vss_in}] 0 [expr {$s * $vss_out}] $array_top
     rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] [expr {$array_top + 1.0}]
 }
