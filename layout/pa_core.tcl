@@ -79,8 +79,10 @@ proc via {type x1 y1 x2 y2} {
     set xb [expr {max($x1,$x2)}]
     set ya [expr {min($y1,$y2)}]
     set yb [expr {max($y1,$y2)}]
-    rect $lower [expr {$xa - $la}] [expr {$ya - $la - $ly}] [expr {$xb + $la}] [expr {$yb + $la + $ly}]
-    rect $upper [expr {$xa - $ua}] [expr {$ya - $ua - $uy}] [expr {$xb + $ua}] [expr {$yb + $ua + $uy}]
+    rect $lower [expr {$xa - $la}] [expr {$ya - $la - $ly}] [expr {$xb + $la}] \
+        [expr {$yb + $la + $ly}]
+    rect $upper [expr {$xa - $ua}] [expr {$ya - $ua - $uy}] [expr {$xb + $ua}] \
+        [expr {$yb + $ua + $uy}]
     lappend vias [list $type $xa $ya $xb $yb]
 }
 
@@ -300,7 +302,8 @@ proc short_dummy {d ring_li} {
     set h [dict get $d h]
     set r [expr {[dict get $d ring] - 0.1}]
     foreach f {1 -1} {
-        rect li [expr {$x - $r}] [expr {$y + $f * ($h - 0.05)}] [expr {$x + $r}] [expr {$y + $f * ($h + $ring_li)}]
+        rect li [expr {$x - $r}] [expr {$y + $f * ($h - 0.05)}] [expr {$x + $r}] \
+            [expr {$y + $f * ($h + $ring_li)}]
     }
 }
 
@@ -349,7 +352,8 @@ foreach s {-1 1} side {P N} {
                     continue
                 }
                 # the spare cascode sits on the VCASC strap: its strips join the pad row
-                rect m1 $cx1 [expr {$yc + $d * ($cash - 0.1)}] $cx2 [expr {$yc + $d * ($cash + 0.2)}]
+                rect m1 $cx1 [expr {$yc + $d * ($cash - 0.1)}] $cx2 \
+                    [expr {$yc + $d * ($cash + 0.2)}]
                 continue
             }
             foreach px [dict get $cas pads] {
@@ -363,7 +367,8 @@ foreach s {-1 1} side {P N} {
             strip_vias $sw via2 1 [expr {$ys - $d * 0.3}] [expr {$ys - $d * ($swh - 0.1)}]
             set ring_y [expr {$ys - $d * ($swh + 0.785)}]
             set rm [expr {$sw_ring - 0.11 - 0.1}]
-            via via1 [expr {$xc - $rm}] [expr {$ring_y - 0.13}] [expr {$xc + $rm}] [expr {$ring_y + 0.13}]
+            via via1 [expr {$xc - $rm}] [expr {$ring_y - 0.13}] [expr {$xc + $rm}] \
+                [expr {$ring_y + 0.13}]
 
             # middle node plate, out to its lane and down to the channel
             set lane_sw [expr {$xc - $s * $lane}]
@@ -384,7 +389,8 @@ foreach s {-1 1} side {P N} {
             set lane_gp [expr {$xc + $s * $lane}]
             set yt [gate_bar $sw top $lane_gp]
             set yb [gate_bar $sw bot $lane_gp]
-            rect m1 [expr {$lane_gp - 0.2}] [expr {$yb - 0.115}] [expr {$lane_gp + 0.2}] [expr {$yt + 0.115}]
+            rect m1 [expr {$lane_gp - 0.2}] [expr {$yb - 0.115}] [expr {$lane_gp + 0.2}] \
+                [expr {$yt + 0.115}]
             set yv [expr {$d > 0 ? $yb : $yt}]
             dot via1 $lane_gp $yv
             set net GP$side$seg.$p
@@ -400,9 +406,11 @@ foreach s {-1 1} side {P N} {
         set ex [expr {$s < 0 ? $a + 0.23 : $b - 0.23}]
         set y_exit [expr {$yc + $d * ($cas_half + 0.4)}]
         set vx [expr {$s * $vcasc_x}]
-        rect m1 [expr {$ex - 0.23}] [expr {($t1 + $t2) / 2.0}] [expr {$ex + 0.23}] [expr {$y_exit + $d * 0.2}]
+        rect m1 [expr {$ex - 0.23}] [expr {($t1 + $t2) / 2.0}] [expr {$ex + 0.23}] \
+            [expr {$y_exit + $d * 0.2}]
         rect m1 $ex [expr {$y_exit - 0.2}] $vx [expr {$y_exit + 0.2}]
-        via via1 [expr {$vx - 0.13}] [expr {$y_exit - 0.13}] [expr {$vx + 0.13}] [expr {$y_exit + 0.13}]
+        via via1 [expr {$vx - 0.13}] [expr {$y_exit - 0.13}] [expr {$vx + 0.13}] \
+            [expr {$y_exit + 0.13}]
 
         # drain bar on met3 and met4 over the cascodes' far half, inward to the trunk
         set x_cells [expr {$xa + $s * $array_half}]
@@ -415,7 +423,8 @@ foreach s {-1 1} side {P N} {
         via via3 $x_cells $yv1 [expr {$s * ($drn_in + $drn_trunk - 0.5)}] $yv2
 
         # VSS bar over the switches, outward to the VSS trunk
-        rect m3 [expr {$xa - $s * $array_half}] [expr {$ys - $sw_half + 0.15}] [expr {$s * $vss_out}] [expr {$ys + $sw_half - 0.15}]
+        rect m3 [expr {$xa - $s * $array_half}] [expr {$ys - $sw_half + 0.15}] \
+            [expr {$s * $vss_out}] [expr {$ys + $sw_half - 0.15}]
     }
 
     # links between the two channels, outside the array, with the gate pins on them
@@ -431,14 +440,16 @@ foreach s {-1 1} side {P N} {
         track_use $net.1 $lx
         if {$t < $bits} {
             set pin [expr {$s < 0 ? "GP$seg" : "GN$seg"}]
-            label_on $pin m2 [expr {$lx - 0.15}] [expr {$y0 + 1.0}] [expr {$lx + 0.15}] [expr {$y0 + 2.0}]
+            label_on $pin m2 [expr {$lx - 0.15}] [expr {$y0 + 1.0}] [expr {$lx + 0.15}] \
+                [expr {$y0 + 2.0}]
         }
     }
 
     # trunks
     rect m3 [expr {$s * $drn_in}] $array_y0 [expr {$s * $drn_out}] $array_top
     rect m3 [expr {$s * $vss_in}] 0 [expr {$s * $vss_out}] $array_top
-    rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] [expr {$array_top + 1.0}]
+    rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] \
+        [expr {$array_top + 1.0}]
 }
 
 # VSS rail and the VCASC link under it
@@ -607,7 +618,8 @@ foreach s {-1 1} name {MOP MON} og {og_p og_n} {
     set og_x($og) $jx
     set og_from($og) $yt
 }
-rect m3 [expr {-$pair_x - 10}] [expr {$pair_y - $pair_h - 0.5}] [expr {$pair_x + 10}] [expr {$pair_y - 0.3}]
+set pair_bar [expr {$pair_x + $pair_ring - 0.5}]
+rect m3 -$pair_bar [expr {$pair_y - $pair_h - 0.5}] $pair_bar [expr {$pair_y - 0.3}]
 rect m3 -3 [expr {$tail_y + 1}] 3 [expr {$pair_y - 1}]
 set tail_riser_y [expr {$pair_y - 3.0}]
 dot via2 0 $tail_riser_y
@@ -684,10 +696,10 @@ proc mim {name side x y_bottom orient} {
     set tx1 [expr {$x - $f * ($h + 0.535)}]
     set tx2 [expr {$x + $f * ($h - 0.925)}]
     return [dict create x $x yc $yc h $h \
-        top [list [expr {min($tx1, $tx2)}] [expr {$yc - $h + 0.195}] [expr {max($tx1, $tx2)}] [expr {$yc + $h - 0.195}]] \
+        top [list [expr {min($tx1, $tx2)}] [expr {$yc - $h + 0.195}] \
+            [expr {max($tx1, $tx2)}] [expr {$yc + $h - 0.195}]] \
         strip_x [expr {$x + $f * ($h + 0.67)}] \
-        strip_y [list [expr {$yc - $h - 0.14}] [expr {$yc + $h + 0.14}]] \
-        outer [list [expr {$x - $h - 0.93}] [expr {$yc - $h - 0.2}] [expr {$x + $h + 0.93}] [expr {$yc + $h + 0.2}]]]
+        strip_y [list [expr {$yc - $h - 0.14}] [expr {$yc + $h + 0.14}]]]
 }
 
 proc top_drop {m net x {width 1.0}} {
@@ -790,7 +802,8 @@ foreach s {-1 1} side {P N} {
         set sx [dict get $hi strip_x]
         lassign [dict get $lo top] tx1 ty1 tx2 ty2
         set jy [expr {$ty2 + 0.8}]
-        rect m4 [expr {$sx - 0.24}] [expr {[lindex [dict get $hi strip_y] 0] + 0.3}] [expr {$sx + 0.24}] [expr {$jy - 0.3}]
+        rect m4 [expr {$sx - 0.24}] [expr {[lindex [dict get $hi strip_y] 0] + 0.3}] \
+            [expr {$sx + 0.24}] [expr {$jy - 0.3}]
         set into [expr {$s < 0 ? $tx2 - 0.5 : $tx1 + 0.5}]
         rect m4 [expr {$into + $s * 0.3}] [expr {$ty2 - 0.3}] [expr {$sx - $s * 0.24}] $jy
 
@@ -852,14 +865,17 @@ foreach {name a b} {RTD0 trn0_a VDDPA RTC0 trn0 VSS RTD1 trn1_a VDDPA RTC1 trn1 
 foreach net [array names track_lo] {
     set y $track_y($net)
     set h [expr {$net in {DRN_P DRN_N} ? 2.0 : 0.25}]
-    rect m3 [expr {$track_lo($net) - 0.4}] [expr {$y - $h}] [expr {$track_hi($net) + 0.4}] [expr {$y + $h}]
+    rect m3 [expr {$track_lo($net) - 0.4}] [expr {$y - $h}] [expr {$track_hi($net) + 0.4}] \
+        [expr {$y + $h}]
 }
 foreach net {VDDD VTAIL T0 T1 T2 T3} {
     set y $track_y($net)
-    label_on $net m3 $track_lo($net) [expr {$y - 0.25}] [expr {$track_lo($net) + 0.5}] [expr {$y + 0.25}]
+    label_on $net m3 $track_lo($net) [expr {$y - 0.25}] [expr {$track_lo($net) + 0.5}] \
+        [expr {$y + 0.25}]
 }
 set y $track_y(VDDPA)
-label_on VDDPA m3 $track_lo(VDDPA) [expr {$y - 0.25}] [expr {$track_lo(VDDPA) + 0.5}] [expr {$y + 0.25}]
+label_on VDDPA m3 $track_lo(VDDPA) [expr {$y - 0.25}] [expr {$track_lo(VDDPA) + 0.5}] \
+    [expr {$y + 0.25}]
 label_on DRN_P m3 [expr {-$drn_out}] [expr {$array_top - 2}] [expr {-$drn_in}] $array_top
 label_on DRN_N m3 $drn_in [expr {$array_top - 2}] $drn_out $array_top
 
