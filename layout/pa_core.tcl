@@ -39,12 +39,12 @@ set pad_gap(nfet_g5v0d10v5) 0.16
 # METAL WIDTHS
 # The drains carry about 36 mA DC at the top entry and 100 mA peaks. The kit's techlef gives
 # 2.8 mA/um (met1, met2) and 6.8 mA/um (met3, met4) at 90 C; we size for a third of that,
-# 1 mA/um and 2.4 mA/um. Each drain trunk is 16 um of met3 (38 mA). Each array row carries
-# about a quarter of that (16 units), and its drain bar is met3 and met4 over the drain half
-# of its cascodes, 3.8 um each (18 mA). The bar stays off the other half, where it would
-# load the drain with the middle node's plate.
-set drn_trunk 16
-set vss_trunk 16
+# 1 mA/um and 2.4 mA/um. Each drain trunk and each side's VSS trunk is 8 um of met3 over
+# 8 um of met4 (38 mA). Each array row carries about a quarter of that (16 units), and its
+# drain bar is met3 and met4 over the drain half of its cascodes, 3.8 um each (18 mA). The
+# bar stays off the other half, where it would load the drain with the middle node's plate.
+set drn_trunk 8
+set vss_trunk 8
 
 # HELPERS
 set vias {}
@@ -446,8 +446,13 @@ foreach s {-1 1} side {P N} {
     }
 
     # trunks
-    rect m3 [expr {$s * $drn_in}] $array_y0 [expr {$s * $drn_out}] $array_top
-    rect m3 [expr {$s * $vss_in}] 0 [expr {$s * $vss_out}] $array_top
+    foreach layer {m3 m4} {
+        rect $layer [expr {$s * $drn_in}] $array_y0 [expr {$s * $drn_out}] $array_top
+        rect $layer [expr {$s * $vss_in}] 0 [expr {$s * $vss_out}] $array_top
+    }
+    via via3 [expr {$s * ($drn_in + 0.5)}] [expr {$array_y0 + 0.5}] \
+        [expr {$s * ($drn_out - 0.5)}] [expr {$array_top - 0.5}]
+    via via3 [expr {$s * ($vss_in + 0.5)}] 0.5 [expr {$s * ($vss_out - 0.5)}] [expr {$array_top - 0.5}]
     rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] \
         [expr {$array_top + 1.0}]
 }
