@@ -230,8 +230,8 @@ proc label_on {net layer x1 y1 x2 y2} {
 load pa_core -silent
 
 # SWITCH ARRAYS
-# Each side is a common-centroid array of unit cells, a switch beside its cascode, in four
-# rows of 16 columns with a shorted dummy cell at each row end. Slots pair off through the
+# Each side is a common-centroid array of unit cells, each a switch next to its cascode, in
+# four rows of 16 columns with a shorted dummy cell at each row end. Slots pair off through the
 # array's centre, so each segment's centroid sits there; segment 0 and the spare slot share
 # the central pair, and the spare is a shorted dummy. Rows 0 and 1 face a routing channel
 # between them, as do rows 2 and 3. Each cell drops its gate and its middle node to its
