@@ -452,7 +452,8 @@ foreach s {-1 1} side {P N} {
     }
     via via3 [expr {$s * ($drn_in + 0.5)}] [expr {$array_y0 + 0.5}] \
         [expr {$s * ($drn_out - 0.5)}] [expr {$array_top - 0.5}]
-    via via3 [expr {$s * ($vss_in + 0.5)}] 0.5 [expr {$s * ($vss_out - 0.5)}] [expr {$array_top - 0.5}]
+    via via3 [expr {$s * ($vss_in + 0.5)}] 0.5 \
+        [expr {$s * ($vss_out - 0.5)}] [expr {$array_top - 0.5}]
     rect m2 [expr {$s * ($vcasc_x - 0.5)}] 0.5 [expr {$s * ($vcasc_x + 0.5)}] \
         [expr {$array_top + 1.0}]
 }
