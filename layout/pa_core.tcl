@@ -25,6 +25,7 @@ set trim_w {57 112 225}
 set trim_nf {12 23 45}
 set trim_l 0.5
 set res_l 40       ;# RMID, RTA..RTD, res_high_po 0.35 um
+set rg_l 2         ;# RGP, RGN, res_high_po 0.35 um
 
 # Strip pitch and gate-pad offset of the kit's generators at the lengths above. A change of
 # length moves them, and mos stops the script when the drawn ring disagrees.
@@ -646,9 +647,25 @@ dot via1 $vx [expr {$ly - 1.0}]
 drop m2 $vx [expr {$ly - 1.0}] $track_y(VDDD) 0.6
 track_use VDDD $vx
 
-# VOSCG reaches the core only as a labelled strap until the gate bias resistors are drawn
-rect m2 -9 [expr {$well_y2 + 1.0}] -4 [expr {$well_y2 + 1.6}]
-label_on VOSCG m2 -9 [expr {$well_y2 + 1.0}] -4 [expr {$well_y2 + 1.6}]
+# GATE BIAS
+# RGP and RGN stand over the pair beside the tail capacitor, VOSCG on a met3 strap under them
+# and each upper end on its gate's riser.
+set rg_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 l $rg_l]
+set rg_x [expr {$ctail_side / 2.0 + 0.93 + 3.0}]
+set strap_y [expr {$well_y2 + 1.3}]
+set rg_y [expr {$well_y2 + 2.0 + $rg_l / 2.0 + 2.86}]
+rect m3 -$rg_x [expr {$strap_y - 0.3}] $rg_x [expr {$strap_y + 0.3}]
+label_on VOSCG m3 -1.0 [expr {$strap_y - 0.3}] 1.0 [expr {$strap_y + 0.3}]
+foreach s {-1 1} name {RGP RGN} og {og_p og_n} {
+    set x [expr {$s * $rg_x}]
+    place $rg_cell $name $x $rg_y
+    set y_lo [expr {$rg_y - $rg_l / 2.0 - 1.0}]
+    set y_hi [expr {$rg_y + $rg_l / 2.0 + 1.0}]
+    via via1 [expr {$x - 0.13}] [expr {$y_lo - 0.3}] [expr {$x + 0.13}] [expr {$y_lo + 0.3}]
+    drop m2 $x $y_lo $strap_y
+    via via1 [expr {$x - 0.13}] [expr {$y_hi - 0.3}] [expr {$x + 0.13}] [expr {$y_hi + 0.3}]
+    rect m2 $x [expr {$y_hi - 0.15}] $og_x($og) [expr {$y_hi + 0.15}]
+}
 
 # TOP CHANNEL
 # Horizontal met3 tracks under the capacitor row. Pins drop to them on met2 or met4, and a
@@ -826,7 +843,7 @@ foreach s {-1 1} side {P N} {
 }
 
 # tail capacitor over the pair, rising on met4 to the channel
-set m [mim CTAIL $ctail_side 0 [expr {$well_y2 + 2.5}] 0]
+set m [mim CTAIL $ctail_side 0 [expr {$well_y2 + 3.0}] 0]
 lassign [dict get $m top] x1 y1 x2 y2
 set x [expr {$x1 + 1.0}]
 drop m4 $x [expr {$y2 - 0.5}] $track_y(tail) 0.6
