@@ -12,11 +12,13 @@ set pair_nf 24
 set unit_w 160     ;# MTU0..3
 set unit_l 0.5
 set unit_nf 8
-set gsw_w 1        ;# MTN, MTD, MTP
 set gsw_l 0.15
 set gsp_l 0.18
-set inv_nw 0.5     ;# MIN
-set inv_pw 1       ;# MIP
+set inv_nw 0.5     ;# MIN, MVN
+set inv_pw 1       ;# MIP, MVP
+set pass_w 2       ;# MTP
+set pd_w 2         ;# MTD, nfet_g5v0d10v5
+set pd_l 0.5
 set cc_side 29     ;# CCP, CCN
 set ctail_side 15
 set cf_side 4      ;# CFP, CFN
@@ -33,6 +35,7 @@ set pitch(nfet_01v8) 0.48
 set pitch1(nfet_01v8) 0.44
 set pitch1(pfet_01v8) 0.47
 set pitch(nfet_g5v0d10v5) 0.79
+set pitch1(nfet_g5v0d10v5) 0.79
 set pad_gap(nfet_01v8) 0.16
 set pad_gap(pfet_01v8) 0.205
 set pad_gap(nfet_g5v0d10v5) 0.16
@@ -469,15 +472,17 @@ label_on VSS m3 [expr {-$vss_out}] 0 [expr {-$vss_in}] $rail_top
 label_on VSS m3 $vss_in 0 $vss_out $rail_top
 
 # TAIL GATE SWITCHES
-# One group of five thin devices for each tail unit: an inverter (MIN, MIP) and the gate
-# switch (MTN, MTP to VTAIL, MTD to VSS). Supplies and inputs drop to tracks below, tb and tg
-# rise to group-local tracks above.
+# One group of six devices for each tail unit: an inverter on VDDD (MIP, MIN) for the thick
+# pull-down MTD, an inverter on VTAIL (MVN, MVP) for the pass device MTP. The pfets on VTAIL
+# sit apart from MIP, because their wells are on another net. Supplies, inputs and tbv drop to
+# tracks below, tb and tg rise to group-local tracks above.
 set track_y(T3) 5.25
 set track_y(T2) 6.25
 set track_y(T1) 7.25
 set track_y(T0) 8.25
 set track_y(VDDD) 9.25
 set track_y(VTAIL) 10.25
+set tbv_y 11.25
 set rail_y 2.6
 set switch_y 13.5
 set tb_y 16.25
@@ -485,35 +490,38 @@ set tg_y 17.25
 
 # name, type, width, length, left strip, right strip, gate, ring, gate row
 set group_devices {
-    MIN nfet_01v8 inv_nw gsw_l VSS tb T VSS bot
     MIP pfet_01v8 inv_pw gsp_l VDDD tb T VDDD bot
-    MTD nfet_01v8 gsw_w gsw_l VSS tg tb VSS top
-    MTP pfet_01v8 gsw_w gsp_l VTAIL tg tb VDDD top
-    MTN nfet_01v8 gsw_w gsw_l VTAIL tg T VSS bot
+    MIN nfet_01v8 inv_nw gsw_l VSS tb T VSS bot
+    MVN nfet_01v8 inv_nw gsw_l VSS tbv T VSS bot
+    MVP pfet_01v8 inv_pw gsp_l VTAIL tbv T VTAIL bot
+    MTP pfet_01v8 pass_w gsp_l VTAIL tg tbv VTAIL bot
+    MTD nfet_g5v0d10v5 pd_w pd_l VSS tg tb VSS top
 }
 # The outer units' gates and the VDDD riser stay clear of the inner groups' tracks
-set unit_gate_outer [expr {max(2 * $unit_pitch, 3.5 + 4 * 3.4 + 1.9)}]
+set unit_gate_outer [expr {max(2 * $unit_pitch, 3.5 + 5 * 3.4 + 2.5)}]
 set vddd_x [expr {-($unit_gate_outer + 0.8)}]
 set group_x [list [expr {$vddd_x - 2.7}] -3.5 3.5 [expr {-$vddd_x + 2.7}]]
 set group_dir {-1 -1 1 1}
 
 proc pin_y {net group} {
-    global track_y rail_y tb_y tg_y
+    global track_y rail_y tb_y tg_y tbv_y
     switch -- $net {
         VSS {return $rail_y}
         T {return $track_y(T$group)}
         tb {return $tb_y}
         tg {return $tg_y}
+        tbv {return $tbv_y}
         default {return $track_y($net)}
     }
 }
 proc pin_net {net group} {
-    if {$net in {T tb tg}} {return $net$group}
+    if {$net in {T tb tg tbv}} {return $net$group}
     return $net
 }
 for {set g 0} {$g < 4} {incr g} {
     set track_y(tb$g) $tb_y
     set track_y(tg$g) $tg_y
+    set track_y(tbv$g) $tbv_y
 }
 
 # the rail is VSS down here, not a track
@@ -523,6 +531,7 @@ proc bottom_use {net x} {
 
 for {set g 0} {$g < 4} {incr g} {
     set j 0
+    set vtail_wells {}
     foreach {dev type wvar lvar left right gate ring gate_row} $group_devices {
         set x0 [expr {[lindex $group_x $g] + [lindex $group_dir $g] * $j * 3.4}]
         set d [mos $type $dev$g [set $wvar] [set $lvar] 1 $x0 $switch_y]
@@ -545,8 +554,11 @@ for {set g 0} {$g < 4} {incr g} {
         dot via1 $rx $ry
         drop m2 $rx $ry [pin_y $ring $g]
         bottom_use $ring $rx
+        if {$dev in {MVP MTP}} {lappend vtail_wells $x0}
         incr j
     }
+    # the two wells on VTAIL sit closer than the well spacing, so they become one
+    rect nwell [lindex $vtail_wells 0] [expr {$switch_y - 1.85}] [lindex $vtail_wells 1] [expr {$switch_y + 1.85}]
 }
 
 # TAIL UNITS
