@@ -48,7 +48,7 @@ rtrim0 trim0_src trim0 1k
 * secondary MIM side (um) are parameters, so make xfmr-sweep can set them with --at.
 * Scaling every primary element keeps Q 8, and the secondary keeps Q 12 at 900 MHz.
 * The defaults equal spice/xfmr.spice's.
-.param xfmr_scale=0.75 xfmr_turns=2.16 xfmr_cside=46.0
+.param xfmr_scale=0.6 xfmr_turns=2.0 xfmr_cside=41.0
 .param xfmr_lhalf={6.301n*xfmr_scale} xfmr_lsec={3*xfmr_lhalf/xfmr_turns**2}
 xout drn_p drn_n vddpa sec 0 xfmr lhalf={xfmr_lhalf} rhalf={6.782*xfmr_scale} lbypass={16n*xfmr_scale}
 + lsec={xfmr_lsec} rsec={6.2831853*900e6*xfmr_lsec/12} cside={xfmr_cside}

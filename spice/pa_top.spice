@@ -9,21 +9,27 @@ xcore DRN_P DRN_N GP5 GP4 GP3 GP2 GP1 GP0 GN5 GN4 GN3 GN2 GN1 GN0 T3 T2 T1 T0
 xbias IREF EN VCASC VTAIL VOSCG VDDD VSS bias
 
 * ESTIMATED WIRE LOADS
-* The drawn core's extraction holds its own drain, gate and bias wiring. What stays is the
-* run from the driver's output stage to the core's edge on each gate net, since the driver
-* is not drawn yet.
-cw_gp5 GP5 VSS 10f
-cw_gp4 GP4 VSS 10f
-cw_gp3 GP3 VSS 10f
-cw_gp2 GP2 VSS 10f
-cw_gp1 GP1 VSS 10f
-cw_gp0 GP0 VSS 10f
-cw_gn5 GN5 VSS 10f
-cw_gn4 GN4 VSS 10f
-cw_gn3 GN3 VSS 10f
-cw_gn2 GN2 VSS 10f
-cw_gn1 GN1 VSS 10f
-cw_gn0 GN0 VSS 10f
+* Each gate net keeps 10 fF for the run from the driver's output stage to the core's edge,
+* since the driver is not drawn. The rest is the drawn core's own wiring, summed per port
+* net from its extraction (signoff extract signoff/core.toml pa_core), and counts only where
+* the core is simulated from its schematic (core_wiring = 1). The extracted core carries it
+* itself (core_wiring = 0, signoff/core.toml). Redo the sums when the layout changes.
+cw_gp5 GP5 VSS {10f + 140.5f*core_wiring}
+cw_gp4 GP4 VSS {10f + 95.9f*core_wiring}
+cw_gp3 GP3 VSS {10f + 65.9f*core_wiring}
+cw_gp2 GP2 VSS {10f + 50.7f*core_wiring}
+cw_gp1 GP1 VSS {10f + 35.2f*core_wiring}
+cw_gp0 GP0 VSS {10f + 21.1f*core_wiring}
+cw_gn5 GN5 VSS {10f + 140.5f*core_wiring}
+cw_gn4 GN4 VSS {10f + 95.9f*core_wiring}
+cw_gn3 GN3 VSS {10f + 65.9f*core_wiring}
+cw_gn2 GN2 VSS {10f + 50.7f*core_wiring}
+cw_gn1 GN1 VSS {10f + 35.2f*core_wiring}
+cw_gn0 GN0 VSS {10f + 21.1f*core_wiring}
+cw_drn_p DRN_P VSS {753f*core_wiring}
+cw_drn_n DRN_N VSS {752f*core_wiring}
+cw_vcasc VCASC VSS {657f*core_wiring}
+cw_vtail VTAIL VSS {41f*core_wiring}
 .ends pa_analog
 
 .subckt pa_top RFIN_P RFIN_N DRN_P DRN_N REQ5 REQ4 REQ3 REQ2 REQ1 REQ0 CLK RST_N EN

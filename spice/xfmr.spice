@@ -1,11 +1,12 @@
 * Output transformer at 900 MHz: centre-tapped primary on P and N, secondary from
 * SEC to VSS, k 0.8, primary Q 8, secondary Q 12, 50 ohm load outside on SEC.
-* Primary to secondary is 2.16 : 1 in turns, which presents 234 ohm across P and N.
-* The impedance level is 0.75 of the first cut's (4.73 nH a half), because the
-* oscillator pair and its coupling MIMs add about 0.5 pF to each drain. The values
-* are the defaults that benches/fixture.spice passes, picked by make xfmr-sweep.
+* Primary to secondary is 2.0 : 1 in turns, which presents 203 ohm across P and N.
+* The impedance level is 0.6 of the first cut's (3.78 nH a half), because the
+* oscillator pair, its coupling MIMs and the drawn core's wiring add about 1.2 pF to
+* each drain. The values are the defaults that benches/fixture.spice passes, picked
+* by make xfmr-sweep.
 
-.subckt xfmr P N CT SEC VSS lhalf=4.7258n rhalf=5.0865 lbypass=12n lsec=3.0387n rsec=1.4319 cside=46.0
+.subckt xfmr P N CT SEC VSS lhalf=3.7806n rhalf=4.0692 lbypass=9.6n lsec=2.8354n rsec=1.3362 cside=41.0
 .param khalf=0.5 kps=0.6928 lfeed=15n
 
 * PRIMARY HALVES
@@ -31,9 +32,9 @@ lcenter CT tap {lfeed}
 * SECONDARY
 * Each half couples to the secondary with kps, which gives k 0.8 between the whole
 * primary and the secondary. The kit MIM is set below the secondary's resonance
-* (4.3 pF against 7.2 pF), so the primary takes 1.5 pF across P and N. This leaves
-* room for the switch array's and the oscillator's drain capacitance and the trim.
-* It costs 4.4 points of passive efficiency (73.1 % against the 77.5 % ceiling).
+* (3.4 pF against 11 pF), so the primary takes about 2.2 pF across P and N. This
+* leaves room for the drains' capacitance and the trim. It costs 8.2 points of
+* passive efficiency (69.3 % against the 77.5 % ceiling).
 ls sx VSS {lsec}
 rs SEC sx {rsec}
 xcs SEC VSS sky130_fd_pr__cap_mim_m3_1 W={cside} L={cside} MF=1 m=1

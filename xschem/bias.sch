@@ -124,7 +124,7 @@ C {lab_pin.sym} 220 780 0 0 {name=l74 lab=NRD}
 C {lab_pin.sym} 220 720 0 0 {name=l75 lab=VDDD}
 C {lab_pin.sym} 220 750 0 0 {name=l76 lab=VDDD}
 T {opens the branch in power-down} 140 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 750 0 0 {name=MTAILD L=0.5 W=5.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 750 0 0 {name=MTAILD L=0.5 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 750 0 0 {name=l77 lab=VTAIL}
 C {lab_pin.sym} 620 720 0 0 {name=l78 lab=VTAIL}
 C {lab_pin.sym} 620 780 0 0 {name=l79 lab=VSS}
