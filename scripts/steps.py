@@ -107,9 +107,9 @@ def write_deck(folder, template, header, netlist, step, lines=()):
     body = flatten(template, folder)
     text = "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"', *lines, *body[1:]]) + "\n"
     # The trim search fixes its own step, so the step is set here.
-    text, count = re.subn(r"(?m)^tran 5p \$tstop 0 5p$", f"tran {step} $tstop 0 {step}", text)
+    text, count = re.subn(r"(?m)^tran 5p (\$tstop \S+) 5p$", f"tran {step} \\1 {step}", text)
     if count != 1:
-        raise measure.MeasureError("the trim search no longer holds the line 'tran 5p $tstop 0 5p'")
+        raise measure.MeasureError("the trim search no longer holds one line 'tran 5p $tstop START 5p'")
     (folder / "part.sp").write_text(text)
 
 
