@@ -71,3 +71,8 @@ driver's enables moved to the drive's falling edge:
 The settled window of entries 63 and 31 still starts 3.0 times after the longest lock (112.2 ns
 at ss_cold), but these netlists were not run with longer windows, so whether the figure has
 stopped moving at 350 ns was not checked on them.
+
+## Core wiring and retuned transformer (main at 241a7c1)
+
+One more run at tt with two processes at a time (`runs/wake_tt_10ps_241a7c1.txt`) gives
+85.6 ns at entry 63, 68.9 ns at entry 31 and 58.9 ns at entry 0.
