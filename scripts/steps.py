@@ -34,7 +34,7 @@ FACTOR = 1.5  # each window starts at least this many settling times after its l
 SETTLED_DB = 0.05  # a window whose amplitude moves by more than half this has not settled
 
 # PARTS
-PART_ENTRIES = 17
+PART_ENTRIES = 13  # four parts of at most 425 ns for the present 51 entries
 TIME_STEP = "10p"  # figures within 0.005 dB of a 5 ps run at tt, before the redesign (runs/steps_settling.md)
 ERRORS = re.compile(r"(?m)^\s*(Error|ERROR|Fatal|error:)|simulation\(s\) aborted|Timestep too small|"
                     r"no such command|Unable to open input file|Undefined parameter|Too (few|many) parameters")
