@@ -47,6 +47,9 @@ Where a run's worst device lies outside the driver, the driver's own worst is gi
 | 33 | `stress` | ff_hot | attempt 29's driver with the core and bias of commit 7680af6 | -0.618 V | bias XMOSCCL, drain to gate, at start-up (1.5 ns); core XMTP0 -0.365 V at start-up; driver -0.061 V |
 | 34 | `stress_steps` | ff_hot | as attempt 33 | -0.618 V | bias XMOSCCL at start-up; core -0.365 V; driver -0.061 V |
 | 35 | `stress_trim` | ff_hot | as attempt 33 | -0.618 V | bias XMOSCCL at start-up; core -0.365 V; driver -0.061 V |
+| 36 | `stress` | ff_hot | attempt 29's driver; core tail gates switched by a pfet pass on VTAIL (its well on VTAIL, driven by an inverter on VTAIL) and a thick pull-down; thick VOSCG clamp; 0.8 pF on VTAIL and VOSCG; the first 5 ns (the bench's own start from a DC point with the drive stopped and EN high) not judged; transformer at 0.6 of the first impedance level | -0.061 V | driver's segment 5 hold (xmnhsp5), drain to gate; core -0.048 V (MVN0, drain to gate), bias -0.032 V |
+| 37 | `stress_steps` | ff_hot | as attempt 36 | -0.061 V | driver's segment 5 hold; core -0.047 V (switch gate GN5 to bulk), bias -0.003 V |
+| 38 | `stress_trim` | ff_hot | as attempt 36 | -0.061 V | driver's segment 5 hold; core -0.045 V (switch gate GN5 to bulk), bias -0.003 V |
 
 The enable path no longer sets the driver's figure. With EN and the segment enables sampled
 on the drive's edge, the driver's worst in the whole PA (attempts 30 to 35) is -0.061 V, where
@@ -56,3 +59,9 @@ ordinary edge (the segment NAND outputs, the final inverters' inputs, the NOR's 
 disabled segment's held node as P2 falls) averages 0.04 to 0.06 V past the rail over 50 ps, and
 so does the first edge after the operating point. The row's worst is now the new core's tail
 units and the bias.
+
+After attempts 36 to 38 the core and the bias pass the thin rating by at most 0.048 V, and
+only on ordinary edges too (a segment's gate net as its final inverter switches, the VTAIL
+inverter's output). The row's worst is the driver's -0.061 V. Every
+remaining figure is an ordinary gate edge at 1.98 V, which the 50 ps average does not absorb.
+The row stays unmet at -0.061 V.
