@@ -172,8 +172,9 @@ def point_candidates(known):
 
 def pick(corners, margin=1.005, change_cost=TAIL_CHANGE_COST):
     """64 (code, tail) entries whose amplitude rises at every corner, near evenly spaced targets, and
-    with the best efficiency within half a step of each target. K >= 1 must hold at every corner, and
-    each change of tail level costs change_cost of efficiency. The first corner holds every key; a
+    with the best efficiency within half a step of each target. K >= 1 must hold at every corner, the
+    tail level never falls from one entry to the next, so it changes at most three times, and each
+    change costs change_cost of efficiency. The first corner holds every key; a
     later one that lacks a key judges nothing about it."""
     first, last = (1, 0), (63, 3)
     usable = [key for key in corners[0] if all(corner[key]["k"] >= 1 for corner in corners if key in corner)]
@@ -198,7 +199,7 @@ def pick(corners, margin=1.005, change_cost=TAIL_CHANGE_COST):
         allowed = [last] if entry == ENTRIES - 1 else [key for key in usable if key not in (first, last)]
         for key in allowed:
             options = [(total + cost(entry, key) + change_cost * (before[1] != key[1]), before)
-                       for before, (total, _) in best[-1].items() if rises(before, key)]
+                       for before, (total, _) in best[-1].items() if before[1] <= key[1] and rises(before, key)]
             if options:
                 here[key] = min(options)
         if not here:

@@ -66,6 +66,14 @@ def test_pick_leaves_out_codes_below_k_one():
     assert all(corner[key]["k"] >= 1 for key in chosen)
 
 
+def test_pick_never_lowers_the_tail():
+    corner = make_table.candidates(runs(boost=0.3))
+    chosen = make_table.pick([corner], change_cost=0.0)
+    tails = [tail for _, tail in chosen]
+    assert all(upper >= lower for lower, upper in zip(tails, tails[1:]))
+    assert sum(upper != lower for lower, upper in zip(tails, tails[1:])) <= 3
+
+
 def test_pick_keeps_the_order_at_every_corner():
     typical, other = make_table.candidates(runs()), make_table.candidates(runs(boost=-0.005))
     chosen = make_table.pick([typical, other])
@@ -122,9 +130,9 @@ def test_tail_current_still_moving_fails():
 
 def model(corner, key):
     """Synthetic block runs: amplitude grows with the code and a little with the tail. At ss_hot the tail
-    draws three times its tt current, so entries with few array units and the tail on fall below K = 1."""
+    draws six times its tt current, so entries with few array units and the tail on fall below K = 1."""
     code, tail = key
-    unit_current = {"tt": 1e-3, "ss_hot": 3e-3}[corner]
+    unit_current = {"tt": 1e-3, "ss_hot": 6e-3}[corner]
     amplitude = 0.05 * code * (1 + 0.02 * tail) + 0.01 * tail
     return amplitude, 0.5e-3 * code + (unit_current * tail if code == 0 else 0.2e-3 * tail)
 
