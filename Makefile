@@ -41,7 +41,7 @@ SIM := signoff sim signoff/beckonlock.toml
 
 .PHONY: all table typ wake test plots
 
-all: netlist rtl
+all: netlist rtl core-layout
 
 # Every code and tail level at tt, then the table's entries checked and repaired at the
 # other corners and at SAMPLES mismatch samples at tt; JOBS block runs at once
@@ -59,11 +59,22 @@ typ: all
 wake: all
 	$(SIM) wake --corner tt | grep -E 't_lock'
 
+# Both configurations side by side where there are cores for it: the core's needs only its
+# four extracted top runs, its DRC, LVS and fault. Each keeps its own report and exit status.
 test: all
 	python3 -m pytest -q tests
-	signoff run signoff/beckonlock.toml
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@cores=$$(nproc); mkdir -p build; \
+	if [ $$cores -ge 6 ]; then \
+	    signoff run -j $$((cores - 2)) signoff/beckonlock.toml > build/beckonlock.signoff.txt 2>&1 & pid=$$!; \
+	    signoff run -j 2 signoff/core.toml > build/core.signoff.txt 2>&1; core=$$?; \
+	    wait $$pid; main=$$?; \
+	else \
+	    signoff run signoff/beckonlock.toml > build/beckonlock.signoff.txt 2>&1; main=$$?; \
+	    signoff run signoff/core.toml > build/core.signoff.txt 2>&1; core=$$?; \
+	fi; \
+	cat build/core.signoff.txt build/beckonlock.signoff.txt; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
+	test $$core -eq 0 && test $$main -eq 0
 
 # Datasheet plots from the last top run at tt and runs/typ_tt.txt
 plots:

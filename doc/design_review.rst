@@ -138,8 +138,11 @@ was read once more against the worst corner. R3 to R10 keep that numbering.
      - At ff_hot the driver's first-stage NOR middle node reached 2.1 V when EN fell as
        RFIN_N rose.
      - medium
-     - See ``runs/stress_attempts.md``.
-     - ``stress`` at ff_hot.
+     - EN and every segment enable are sampled by flip-flops on the falling edge of RFIN_P,
+       so no enable switches while a running input moves. The driver's worst fell from
+       -0.115 V to -0.061 V, which comes from ordinary gate edges at 1.98 V and stays pending
+       (``runs/stress_attempts.md``, attempts 7 to 38).
+     - ``stress``, ``stress_steps`` and ``stress_trim`` at ff_hot.
    * - R7
      - The gate bias that a W = 40 um pair with its body on VSS needs (about 2.6 V) lies above
        what the bias can give from VDDD.

@@ -2,6 +2,7 @@
 """Picks the amplitude table from block runs and writes the decoder's include and the steps bench's entries."""
 
 import argparse
+import concurrent.futures
 import math
 import pathlib
 import re
@@ -25,6 +26,7 @@ SLOT = 10e-9
 EDGE = 0.1e-9
 KICK = (0.2e-9, 0.7e-9)
 CURRENT_SLOTS = 5
+CHECK_CURRENT_SLOTS = 8  # at ss_cold the PO on two tail units takes about 60 ns to settle
 CURRENT_SETTLED = (0.02, 5e-6)  # the tail current's last two slots must agree within this share or current
 ROUNDS = 6
 
@@ -53,12 +55,12 @@ def list_text(slots, kicked):
     return "".join(f"{time:.4e} " + " ".join(map(str, values)) + f" {kick}\n" for time, values, kick in rows)
 
 
-def current_slots(tails):
+def current_slots(tails, count=CURRENT_SLOTS):
     """Slots that hold code 0 at each tail level while the PO starts and carries the tail current."""
     slots, kicked = [], set()
     for tail in tails:
         kicked.add(len(slots))
-        slots += [(0, tail)] * CURRENT_SLOTS
+        slots += [(0, tail)] * count
     return slots, kicked
 
 
@@ -108,12 +110,12 @@ def read_log(path, count=ENTRIES):
     return rows
 
 
-def tail_current(rows, first):
-    """The tail current from the last of its slots, which must agree with the one before."""
-    last, before = rows[first + CURRENT_SLOTS - 1]["ipa"], rows[first + CURRENT_SLOTS - 2]["ipa"]
+def tail_current(rows, first, count=CURRENT_SLOTS):
+    """The tail current from the last of its count slots, which must agree with the one before."""
+    last, before = rows[first + count - 1]["ipa"], rows[first + count - 2]["ipa"]
     if not abs(last - before) <= max(CURRENT_SETTLED[0] * abs(last), CURRENT_SETTLED[1]):
         raise TableError(f"the tail current still moves in its last slots ({before:.4g} A, then {last:.4g} A)")
-    return rows[first + CURRENT_SLOTS - 1]
+    return rows[first + count - 1]
 
 
 def sweep_runs(rows, tail):
@@ -145,7 +147,7 @@ def check_slots(keys, measured):
     """The slot list of a check: the tail currents not yet measured, the keys from the top down, then
     the codes with the tail off that K needs and that are not yet measured."""
     tails = sorted({tail for _, tail in keys if tail} - {tail for code, tail in measured if code == 0})
-    slots, kicked = current_slots(tails)
+    slots, kicked = current_slots(tails, CHECK_CURRENT_SLOTS)
     slots += sorted(keys, key=lambda key: (-key[0], -key[1]))
     slots += sorted({(code, 0) for code, _ in keys} - set(keys) - measured, reverse=True)
     return slots, kicked
@@ -154,7 +156,7 @@ def check_slots(keys, measured):
 def point_values(rows, slots, kicked, known):
     """Adds one check run's rows to known, {key: row} of that corner or sample, tail currents under (0, tail)."""
     for first in sorted(kicked):
-        known[slots[first]] = tail_current(rows, first)
+        known[slots[first]] = tail_current(rows, first, CHECK_CURRENT_SLOTS)
     for index, key in enumerate(slots):
         if key[0] and key not in known:
             known[key] = rows[index]
@@ -289,9 +291,13 @@ def check(round_number, keys, points, corners, samples, jobs):
     LIST_FILE.write_text(list_text(slots, kicked))
     at = {"listed": 1, "slots": len(slots)}
     groups = [(corners, 0)] * bool(corners) + [(["tt"], samples)] * bool(samples)
-    for index, (names, count) in enumerate(groups):
-        out = ROOT / f"build/table/check{round_number}_{index}"
-        simulate(out, names, at, count, jobs)
+    outs = [ROOT / f"build/table/check{round_number}_{index}" for index in range(len(groups))]
+
+    # the corners and the samples are separate signoff runs, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(len(groups)) as pool:
+        list(pool.map(lambda job: simulate(job[0], job[1][0], at, job[1][1], max(1, jobs // len(groups))),
+                      zip(outs, groups)))
+    for out, (names, count) in zip(outs, groups):
         found = run_logs(out, names)
         if len(found) != (count or len(names)):
             raise TableError(f"{out}: expected runs at {names} ({count} samples), found {sorted(found)}")

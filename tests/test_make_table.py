@@ -117,7 +117,7 @@ def test_list_text_reads_back():
 
 def test_check_slots_measure_tail_currents_then_keys_then_codes_for_k():
     slots, kicked = make_table.check_slots([(40, 1), (63, 3), (12, 0)], measured={(0, 3)})
-    current = make_table.CURRENT_SLOTS
+    current = make_table.CHECK_CURRENT_SLOTS
     assert slots[:current] == [(0, 1)] * current and kicked == {0}
     assert slots[current:] == [(63, 3), (40, 1), (12, 0), (63, 0), (40, 0)]
 

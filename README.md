@@ -6,20 +6,23 @@ fixed 1.8 V supply and steps its output with a 6-bit amplitude request, so the r
 64-QAM in polar form (phase on the drive, amplitude on the request) without a supply modulator.
 
 A binary-weighted inverse class-D switch array (A5..A0) strongly injection-locks a
-cross-coupled power oscillator whose tail is set by A7..A6. The decoder's table keeps the
-array's current at least equal to the tail's at every entry (K >= 1), so both parts scale with
-the code and the oscillator follows the drive. A static 3-bit trim centres the tank.
+cross-coupled power oscillator whose tail is set by A7..A6. The oscillator starts on its own
+(a 480 um thick pair in an isolated p-well on its tail node, four thick tail units switched at
+their gates), and its gate bias comes from a replica device at full-tail density, so the tail
+sets its current. The decoder's table keeps the array's current at least equal to the tail's at
+every entry (K >= 1), so both parts scale with the code and the oscillator follows the drive. A
+static 3-bit trim centres the tank. The core is drawn (`make core-layout`).
 
 ```
  REQ[5:0] CLK RST_N EN
       |
  +----v-----+ A[5:0]      +-----------+ GP/GN[5:0] +--------------------------+ DRN_P  +---------------+
  | amp_ctrl |------------>|    drv    |----------->|         pa_core          |--------|     xfmr      |-- RFOUT
- | (SV)     | T[3:0]  +-->| chain+AND |            | switch array + cascodes  | DRN_N  | k 0.8, Qp 8,  |   50 ohm
+ |SV,d_cosim| T[3:0]  +-->| chain+AND |            | switch array + cascodes  | DRN_N  | k 0.8, Qp 8,  |   50 ohm
  +----------+---------|-+ +-----------+            | PO pair, MIM dividers    |--------| Qs 12, tuned  |
- RFIN_P/N ---------------^                         | 4-unit tail, trim MIM    |        | secondary, CT |
- IREF, EN --> +------+                             +--------------------------+        +-------+-------+
-              | bias |-- VCASC VTAIL VOSCG ----------------^   TRIM[2:0]                      VDDPA
+ RFIN_P/N ---------------^  EN on first stage      | 4-unit tail, trim MIM    |        | secondary, CT |
+ IREF, EN --> +------+      and every segment      |      (drawn core)        |        +-------+-------+
+              | bias |-- VCASC VTAIL VOSCG ------->+--------------------------+ TRIM[2:0]      VDDPA
               +------+
 ```
 

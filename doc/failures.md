@@ -25,6 +25,10 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **Power-down current of 16 uA at ff_hot.** A pfet_01v8 at L=0.15 leaks 57 nA/um at ff and 85 C, and about 280 um of pull-ups sit off with full voltage across them in power-down. Every pfet is now L=0.18 and 1.3 times wider, which brings the driver to 0.13 uA and raises top-code power from 5.99 to 6.78 mW.
 - **Overlap too large and uneven.** The first cut overlapped by 50 ps and the two sides' duty cycles differed (55.6 % against 51 %), because the NAND and NOR first stages skew in opposite directions and the keepers align only the crossings. Each first stage now has equal rise and fall delay, and the intended skew sits in the chain's pull-up, the segment NAND and the final stage.
 
+- **EN switched against the running drive.** The first stage's held node was pushed past VDDD as its hold let go while RFIN_N rose (attempts 1 to 6). EN and every segment enable are now sampled by small flip-flops on the falling edge of RFIN_P, so they change while the first stage's outputs rest. The segment enables needed the same, because an entry step pushed a segment NAND's middle node to -0.11 V when it met P2's edge.
+- **Sampler slips.** The master-slave inverts its data, and the first wiring took the wrong output, so the chain ran in power-down (5.2 mA). With a sampler delay equal to the chain's, the enables still switched on P2's edges (-0.144 V), so a small inverter on a MIM sets the delay. Unequal nfet and pfet widths in the transmission gates kicked the latch nodes to 2.05 V through clock feedthrough, so the widths are equal. Keepers straight on the storage nodes either never let the slave flip (L=0.5, 842 uA in power-down) or held kicks at 2.18 V (L=2), so the gated keepers stayed.
+- **The stress row stays at -0.061 V.** What remains are Miller kicks of ordinary gate edges at 1.98 V, which the 50 ps average does not absorb (runs/stress_attempts.md, attempts 7 to 38). The sampled driver has 290 transistors against 144 and costs about 1.7 times the simulation time of every whole-PA bench.
+
 ## Bias
 
 - **Reference pin out of compliance at ss_cold.** A series NMOS between the IREF pin and the mirror diode dropped about 0.8 V at ss and -40 C, which left the pin at 1.54 V and the bench's PMOS source in triode (25 uA instead of 100 uA). The pin is now the diode's drain, and power-down opens the diode's gate link (a transmission gate that carries no DC) while a clamp grounds the gate, so the pin sits one Vgs above ground and draws nothing in power-down.
@@ -36,4 +40,16 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **VCASC rides above VDDD.** The cascode gates couple to the drains' even mode, so VCASC swings 0.1 to 0.2 V above VDDD in operation and up to 2.38 V when EN falls. The thin pass switch and clamp on VCASC saw 2.38 V. Both are now g5v0d10v5 devices.
 - **Floating stack nodes in the driver.** With a stack's enable device off, the middle node floated and the running input coupled it to -0.28 V or 2.3 V, so the thin device above saw up to 2.26 V. The enable devices now sit next to the outputs with the running inputs at the rail end, and each middle node is held at its rail while the stack is disabled. A first version held the node while the input device could still be on, which would have fought the input and drawn current; reading the waveforms showed it before it went further.
 - **Driver regenerated without its size table.** One regeneration of the driver's schematic ran its generator without the tuned size table, which shifted the overlap and the drive phase by 10 degrees. The tuned table was restored and every later run used it.
-- **Still open:** the first stage's middle node and the enable nets still overshoot by up to 0.115 V (50 ps average) when EN switches while the drive runs. The record is in `runs/stress_attempts.md`.
+- **The tail gates were kicked below VSS.** When EN falls at the top entry the pair charges the tail node to 3.6 V, and each tail unit's Cgd pulls its gate to -0.24 V as the node falls. The thin pass pfet (body on VDDD) and pull-down (gate on VDDD) saw 2.2 V. The pass pfet now has its well on VTAIL and its gate on an inverter supplied from VTAIL, and the pull-down is thick.
+- **VOSCG rode to 2.6 V with the gates.** The thin VOSCG clamp saw it when EN fell. It is thick now, and 0.8 pF on VOSCG and on VTAIL holds both against the gates' even mode.
+
+## Layout
+
+- **The drawn core's wiring pulled the tank down.** Magic extracts about 0.75 pF on each drain against the 0.1 pF first estimated: the interleaved array's strips and trunks, and the MIMs' fringe. With the first transformer the trim search ended at 000 with -18 deg at tt on the extracted core (15.42 dBm, 52.6 %). pa_top now carries the extracted port wiring for schematic runs, and the transformer was swept again (runs/xfmr_sweep.txt, second sweep) down to 0.6 of the first impedance level.
+
+## Benches
+
+- **steps timed out on a slower machine.** 51 entries of 20 ns in one deck at 5 ps passed signoff's 30-minute limit. `steps` is now a command bench of parts of at most 13 entries at 10 ps, with slots sized from measured settling, and the table lets the tail level only rise, so few entries stand around tail changes.
+- **The old table did not hold on the new core.** At tt, ten entries with the tail on and few array units were not locked (7 to 90 deg of drift). The table was picked again from block runs at all four corners and four mismatch samples.
+- **The bias creeps after enable.** The output at entries 63 and 31 keeps moving for about 300 ns after the lock, so the wake windows are 350 ns. The cause is not diagnosed yet.
+- **The stress benches started outside the conditions of use.** Each starts from a DC point with the drive stopped and EN high, and the first nanoseconds put 2.6 V on VOSCG. The first 5 ns are no longer kept or judged.
