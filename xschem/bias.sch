@@ -70,12 +70,12 @@ C {lab_pin.sym} 1420 280 0 0 {name=l38 lab=NOSCP}
 C {lab_pin.sym} 1420 220 0 0 {name=l39 lab=VDDD}
 C {lab_pin.sym} 1420 250 0 0 {name=l40 lab=VDDD}
 T {PMOS diode} 1340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=MCASM L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 250 0 0 {name=MCASM L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 250 0 0 {name=l41 lab=NOSCP}
 C {lab_pin.sym} 1820 280 0 0 {name=l42 lab=VCASC}
 C {lab_pin.sym} 1820 220 0 0 {name=l43 lab=VDDD}
 C {lab_pin.sym} 1820 250 0 0 {name=l44 lab=VDDD}
-T {5:1, 500 uA into the cascode replica, which charges the bypass in about 35 ns} 1740 300 0 0 0.2 0.2 {}
+T {15:1, about 0.8 mA into the cascode replica, so VCASC recovers from the drains' even-mode kicks within a few ns and charges its bypass in about 20 ns} 1740 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 250 0 0 {name=MOSCOFF L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 250 0 0 {name=l45 lab=EN}
 C {lab_pin.sym} 2220 280 0 0 {name=l46 lab=NOSCP}
@@ -175,7 +175,7 @@ C {lab_pin.sym} 1820 970 0 0 {name=l206 lab=nrs}
 C {lab_pin.sym} 1820 1030 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 1820 1000 0 0 {name=l211 lab=VSS}
 T {triode nfet: lifts the replica source to where the tail node must sit. Its resistance rises where the replica current falls (ss, hot), so the lift holds over corners} 1740 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=RCAS W=0.69 L=2.7 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=RCAS W=0.69 L=0.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 970 0 0 {name=l208 lab=ncas}
 C {lab_pin.sym} 2200 1030 0 0 {name=l209 lab=VSS}
 C {lab_pin.sym} 2180 1000 0 0 {name=l210 lab=VSS}
