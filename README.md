@@ -72,7 +72,7 @@ Notes on these figures:
 ## Curves
 
 The drains at the top entry are the ICD's half sines, peaking at 4.64 V at tt (schematic,
-`top` at tt, drawn by `make plots`):
+`top` at tt during design, before the cascode bias's current was raised; `make plots` redraws it):
 
 ![Drains at the top entry](doc/drains_top.png)
 
