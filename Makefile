@@ -13,6 +13,16 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
 
+# The driver and the bias as plain subcircuits, which signoff/core.toml includes around the
+# drawn core (xschem writes a top-level netlist with its .subckt line commented out)
+SUBCKTS := build/subckt/drv.spice build/subckt/bias.spice
+netlist: $(SUBCKTS)
+
+build/subckt/%.spice: build/xschem/%.spice
+	@mkdir -p build/subckt
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@
+
 # DECODER FOR d_cosim
 SC_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 RTL := rtl/amp_ctrl.sv rtl/amp_ctrl_cosim.sv rtl/amp_table.svh
@@ -41,7 +51,7 @@ SIM := signoff sim signoff/beckonlock.toml
 
 .PHONY: all table typ wake test plots
 
-all: netlist rtl core-layout
+all: netlist rtl core-layout extracted
 
 # Every code and tail level at tt, then the table's entries checked and repaired at the
 # other corners and at SAMPLES mismatch samples at tt; JOBS block runs at once
@@ -106,6 +116,16 @@ build/layout/pa_core.gds: layout/pa_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pa_core.tcl < /dev/null > build/layout/pa_core.log
 	@test -s $@
 
+# The core's extraction, then its parallel fingers merged into multi-finger devices, which
+# both configurations simulate (about 1000 MOSFETs become about 60, with every capacitance kept)
+.PHONY: extracted
+extracted: build/extracted/pa_core_merged.spice
+
+build/extracted/pa_core_merged.spice: build/layout/pa_core.gds build/xschem/pa_core.spice scripts/merge_fingers.py
+	rm -f build/extracted/pa_core.spice $@
+	signoff extract signoff/core.toml -D core_extracted= pa_core
+	python3 scripts/merge_fingers.py build/extracted/pa_core.spice $@
+
 # The top bench at tt around the extracted core
-pex: all core-layout
+pex: all
 	signoff sim signoff/core.toml top --corner tt

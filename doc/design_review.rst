@@ -132,8 +132,14 @@ was read once more against the worst corner. R3 to R10 keep that numbering.
      - ``steps`` (51 entries at 20 ns) passed signoff's 30-minute limit on another machine,
        so ``.ci/run`` failed there.
      - high
-     - See the CPU table in the README.
-     - ``.ci/run`` on a clean clone, with each bench's CPU time recorded.
+     - ``steps`` is a command bench of parts at 10 ps that runs the entries its row names, with
+       each slot sized from measured settling (``runs/steps_settling.md``); ``wake`` runs its
+       three enables as three processes, with windows sized from measured settling
+       (``runs/wake_settling.md``: 200, 200 and 130 ns since VOSCG's branch was widened);
+       ``stress`` is split by event; both configurations simulate the extracted core with its
+       parallel fingers merged (``scripts/merge_fingers.py``), which costs about what the
+       schematic does.
+     - ``.ci/run`` on a clean clone, with each bench's CPU time recorded in the README.
    * - R6
      - At ff_hot the driver's first-stage NOR middle node reached 2.1 V when EN fell as
        RFIN_N rose.
@@ -167,5 +173,6 @@ was read once more against the worst corner. R3 to R10 keep that numbering.
    * - R10
      - CI was budgeted at a quarter of the measured simulation cost.
      - medium
-     - See the CPU table in the README.
-     - The per-bench times in the README.
+     - Each bench sized from its simulated time and the measured cost (0.6 to 0.9 core-seconds
+       per simulated ns at 10 ps, more at 5 ps), benches split so that they run side by side.
+     - The per-bench times in the README, from the clean-clone ``.ci/run``.

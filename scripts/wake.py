@@ -27,12 +27,12 @@ REQUESTS = {"top": 63, "mid": 31, "low": 0}
 EN_FALL = 52e-9
 EN_RISE = 92e-9
 REQUEST_CHANGE = 70e-9
-# At entries 63 and 31 the output creeps for a few hundred nanoseconds after the lock, and
-# the figure stops moving once EN stays high for about 350 ns (100 ns of lock at ss_cold, so
-# the settled window starts 3.4 times later). At entry 0 it stops moving from 130 ns, so
-# 170 ns leaves 2.6 times its longest lock (65.6 ns at ss_cold). runs/wake_settling.md
-# holds both. A lock slower than the settled window's start fails the bench.
-OBSERVED = {"top": 350e-9, "mid": 350e-9, "low": 170e-9}
+# With VOSCG's branch at four times its first current, the figure stops moving once EN has
+# been high for 170 ns at entries 63 and 31 and for 100 ns at entry 0, at all four corners
+# (runs/wake_settling.md, 350 ns runs judged over windows cut short). Each window is that
+# plus 30 ns, so the settled window starts 4.5 times after the longest lock (42.2 ns at
+# ss_hot). A lock slower than the settled window's start fails the bench.
+OBSERVED = {"top": 200e-9, "mid": 200e-9, "low": 130e-9}
 
 
 def rises(time, value, threshold):

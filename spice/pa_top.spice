@@ -12,8 +12,9 @@ xbias IREF EN VCASC VTAIL VOSCG VDDD VSS bias
 * Each gate net keeps 10 fF for the run from the driver's output stage to the core's edge,
 * since the driver is not drawn. The rest is the drawn core's own wiring, summed per port
 * net from its extraction (signoff extract signoff/core.toml pa_core), and counts only where
-* the core is simulated from its schematic (core_wiring = 1). The extracted core carries it
-* itself (core_wiring = 0, signoff/core.toml). Redo the sums when the layout changes.
+* the core is simulated from its schematic (core_wiring = 1, the crossed corners in
+* benches/crossed.toml). The extracted core carries it itself (core_wiring = 0, both
+* configurations in signoff/). Redo the sums when the layout changes.
 cw_gp5 GP5 VSS {10f + 140.5f*core_wiring}
 cw_gp4 GP4 VSS {10f + 95.9f*core_wiring}
 cw_gp3 GP3 VSS {10f + 65.9f*core_wiring}

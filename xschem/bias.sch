@@ -82,12 +82,12 @@ C {lab_pin.sym} 2220 280 0 0 {name=l46 lab=NOSCP}
 C {lab_pin.sym} 2220 220 0 0 {name=l47 lab=VDDD}
 C {lab_pin.sym} 2220 250 0 0 {name=l48 lab=VDDD}
 T {opens the branch in power-down} 2140 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 500 0 0 {name=MOSCDH L=0.5 W=9 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 500 0 0 {name=MOSCDH L=0.5 W=36 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 180 500 0 0 {name=l49 lab=VOSCG}
 C {lab_pin.sym} 220 470 0 0 {name=l50 lab=VOSCG}
 C {lab_pin.sym} 220 530 0 0 {name=l51 lab=nrs}
 C {lab_pin.sym} 220 500 0 0 {name=l52 lab=nrs}
-T {replica of one oscillator device at full-tail density, body on its source like the pair} 140 550 0 0 0.2 0.2 {}
+T {replica of one oscillator device at full-tail density, body on its source like the pair; 4 fingers, so its 1/gm and its start current recharge VOSCG within about 30 ns of EN} 140 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=MOSCCL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l53 lab=ENB}
 C {lab_pin.sym} 620 470 0 0 {name=l54 lab=VOSCG}
@@ -162,19 +162,19 @@ T {holds the mirror gate to VDDD against the kick when EN rises} 540 1050 0 0 0.
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1000 0 0 {name=COSC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 970 0 0 {name=l99 lab=VOSCG}
 C {lab_pin.sym} 1000 1030 0 0 {name=l100 lab=VSS}
-T {filters the gates' even mode through the gate resistors, yet VOSCG starts in about 12 ns} 940 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MORPM L=0.5 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {filters the gates' even mode through the gate resistors} 940 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1000 0 0 {name=MORPM L=0.5 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 1000 0 0 {name=l201 lab=NRD}
 C {lab_pin.sym} 1420 1030 0 0 {name=l202 lab=VOSCG}
 C {lab_pin.sym} 1420 970 0 0 {name=l203 lab=VDDD}
 C {lab_pin.sym} 1420 1000 0 0 {name=l204 lab=VDDD}
-T {1:1 of the replica unit current, so VOSCG follows the tail over corners} 1340 1050 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MROSC L=0.9 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4:1 of the replica unit current (about 0.3 mA), so VOSCG follows the tail over corners and charges the coupling MIMs and gates quickly after EN} 1340 1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MROSC L=0.9 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1000 0 0 {name=l205 lab=ENI}
 C {lab_pin.sym} 1820 970 0 0 {name=l206 lab=nrs}
 C {lab_pin.sym} 1820 1030 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 1820 1000 0 0 {name=l211 lab=VSS}
-T {triode nfet: lifts the replica source to where the tail node must sit. Its resistance rises where the replica current falls (ss, hot), so the lift holds over corners} 1740 1050 0 0 0.2 0.2 {}
+T {triode nfet, 4 times the lift of one replica unit: lifts the replica source to where the tail node must sit. Its resistance rises where the replica current falls (ss, hot), so the lift holds over corners} 1740 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=RCAS W=0.69 L=0.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 970 0 0 {name=l208 lab=ncas}
 C {lab_pin.sym} 2200 1030 0 0 {name=l209 lab=VSS}

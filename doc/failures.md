@@ -33,6 +33,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Reference pin out of compliance at ss_cold.** A series NMOS between the IREF pin and the mirror diode dropped about 0.8 V at ss and -40 C, which left the pin at 1.54 V and the bench's PMOS source in triode (25 uA instead of 100 uA). The pin is now the diode's drain, and power-down opens the diode's gate link (a transmission gate that carries no DC) while a clamp grounds the gate, so the pin sits one Vgs above ground and draws nothing in power-down.
 - **VOSCG too slow to wake.** With 50 uA into a 0.8 pF bypass, VOSCG took 98 ns at tt and 234 ns at ss_cold to settle. The mirror is now 1:1 at 100 uA into a 0.2 pF bypass, and VOSCG settles in 24 to 30 ns at every corner.
+- **The output's phase crept for 300 ns after enable.** With VCASC fast, the wake bench's figure at entries 63 and 31 still moved until EN had been high for about 350 ns (73.3 ns at ss_hot in a 350 ns window, 46.7 ns in a 200 ns one). Writing out the bias nodes in a wake part showed VOSCG rising from 0.69 V to 1.52 V over 200 ns: its 80 uA mirror charged both coupling MIMs and both PO gates (about 5 pF) through the gate resistors, from zero after every power-down. The whole VOSCG branch (mirror, replica and triode lift) is now four times wider, which keeps its current density and lift; the figure stops moving from 170 ns, the longest lock fell to 42.2 ns, and the wake windows are 200, 200 and 130 ns (runs/wake_settling.md).
 - **Replica unit in triode.** A narrow PMOS diode (12 um) held the replica's drain at 0.5 V, so the replica did not run as the array's units do. A 40 um diode keeps the drain near 1 V.
 
 ## Whole PA at ff_hot (stress)
@@ -49,7 +50,9 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## Benches
 
+- **The extracted core cost sixteen times the schematic's simulation time.** Magic writes each finger as a device, so the extracted pa_core held 1048 MOSFETs (100 of them shorted dummies) against 85, and `top` took 637 to 1187 s a corner against about 90 s, which kept the layout key out of the main configuration. scripts/merge_fingers.py now merges the parallel fingers of the extraction into multi-finger devices with their summed junction areas, and keeps every capacitance; `top` at tt on the result gives the unmerged figures (15.941 dBm and 52.33 %, against 15.94 dBm and 52.4 %) in 113 s. Both configurations simulate that netlist.
+
 - **steps timed out on a slower machine.** 51 entries of 20 ns in one deck at 5 ps passed signoff's 30-minute limit. `steps` is now a command bench of parts of at most 13 entries at 10 ps, with slots sized from measured settling, and the table lets the tail level only rise, so few entries stand around tail changes.
 - **The old table did not hold on the new core.** At tt, ten entries with the tail on and few array units were not locked (7 to 90 deg of drift). The table was picked again from block runs at all four corners and four mismatch samples.
-- **The cascode bias recovered slowly.** The output at entries 63 and 31 kept moving for about 300 ns after enable, and at the slow corners `steps` entries after a jump of eight entries did not settle within 50 ns. VCASC's replica mirror carried 0.28 mA into 10.8 pF of bypass. It now carries about 0.8 mA, and every `steps` entry settles within 0.1 dB in 13 ns at ss_cold. The wake windows were kept at 350 ns and not sized again.
+- **The cascode bias recovered slowly.** The output at entries 63 and 31 kept moving for about 300 ns after enable, and at the slow corners `steps` entries after a jump of eight entries did not settle within 50 ns. VCASC's replica mirror carried 0.28 mA into 10.8 pF of bypass. It now carries about 0.8 mA, and every `steps` entry settles within 0.1 dB in 13 ns at ss_cold.
 - **The stress benches started outside the conditions of use.** Each starts from a DC point with the drive stopped and EN high, and the first nanoseconds put 2.6 V on VOSCG. The first 5 ns are no longer kept or judged.

@@ -76,3 +76,40 @@ stopped moving at 350 ns was not checked on them.
 
 One more run at tt with two processes at a time (`runs/wake_tt_10ps_241a7c1.txt`) gives
 85.6 ns at entry 63, 68.9 ns at entry 31 and 58.9 ns at entry 0.
+
+
+## VOSCG's branch at four times its current (bias with MORPM 160/0.5, MOSCDH 36/0.5 in 4 fingers, MROSC 4/0.9 in 4 fingers)
+
+Probing the slow creep of the previous section (`wake` part at tt, entry 31, with VOSCG,
+VTAIL, VCASC, the tail node and both PO gates written out, on the netlists of the clean-clone
+run) showed what moved: VTAIL and VCASC had settled 40 ns after EN rose, but VOSCG rose from
+0.69 V at 41 ns to 1.52 V at 221 ns, with the phase of the output following it (5.0 deg at
+61 ns, 0.5 deg at 161 ns). The PO gates sit on VOSCG through the gate resistors, so VOSCG
+charges both coupling MIMs and both gates (about 5 pF with its own bypass) from a mirror of
+about 80 uA, and EN's clamp empties them at every power-down. The branch was scaled by four
+(mirror, replica and triode lift together, so the replica's current density and lift stay as
+they were; postart at tt 1.4975 V against 1.5005 V before).
+
+The bench was then run at all four corners with 350 ns after the first two enables and 170 ns
+after the third (schematic netlists, four configurations' runs side by side on eight cores), and
+its waveforms judged again over windows cut short after each rise (lock times in ns):
+
+| Corner | Entry | 100 ns | 130 ns | 150 ns | 170 ns | 200 ns | 250 ns | 300 ns | 350 ns |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 63 | 36.7 | 37.8 | 37.8 | 37.8 | 37.8 | 37.8 | 37.8 | 37.8 |
+| tt | 31 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 |
+| tt | 0 | 31.1 | 31.1 | 31.1 | 31.1 | | | | |
+| ss_cold | 63 | 38.9 | 40.0 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 |
+| ss_cold | 31 | 34.4 | 34.4 | 34.4 | 34.4 | 34.4 | 34.4 | 34.4 | 34.4 |
+| ss_cold | 0 | 32.2 | 32.2 | 32.2 | 32.2 | | | | |
+| ss_hot | 63 | 38.9 | 41.1 | 42.2 | 42.2 | 42.2 | 42.2 | 42.2 | 42.2 |
+| ss_hot | 31 | 32.2 | 33.3 | 33.3 | 34.4 | 34.4 | 34.4 | 34.4 | 34.4 |
+| ss_hot | 0 | 31.1 | 31.1 | 31.1 | 31.1 | | | | |
+| ff_hot | 63 | 35.6 | 35.6 | 35.6 | 35.6 | 35.6 | 35.6 | 35.6 | 35.6 |
+| ff_hot | 31 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 | 41.1 |
+| ff_hot | 0 | 31.1 | 31.1 | 31.1 | 31.1 | | | | |
+
+The figure no longer moves after 170 ns at entries 63 and 31, and after 100 ns at entry 0. The
+longest lock fell from 73.3 ns (ss_hot, clean-clone run) to 42.2 ns. The bench now keeps EN
+high for 200, 200 and 130 ns after the three rises (292, 292 and 222 ns a process). The 350 ns
+processes took 336 to 452 s of CPU each with about twelve processes on the eight cores.
