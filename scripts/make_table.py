@@ -148,11 +148,15 @@ def candidates(runs):
 
 def check_slots(keys, measured):
     """The slot list of a check: the tail currents not yet measured, the keys from the top down, then
-    the codes with the tail off that K needs and that are not yet measured."""
+    the codes with the tail off that K needs and that are not yet measured. Each of the two runs
+    of keys starts with a lead slot of its first key, which point_values does not read: a slot
+    after a jump (code 0 with the PO free-running, or from the lowest key back to the top) reads
+    about 1 % low at the end of its 10 ns, while the next slots, one step apart, have settled."""
     tails = sorted({tail for _, tail in keys if tail} - {tail for code, tail in measured if code == 0})
     slots, kicked = current_slots(tails, CHECK_CURRENT_SLOTS)
-    slots += sorted(keys, key=lambda key: (-key[0], -key[1]))
-    slots += sorted({(code, 0) for code, _ in keys} - set(keys) - measured, reverse=True)
+    for run in (sorted(keys, key=lambda key: (-key[0], -key[1])),
+                sorted({(code, 0) for code, _ in keys} - set(keys) - measured, reverse=True)):
+        slots += run[:1] + run
     return slots, kicked
 
 
@@ -160,9 +164,12 @@ def point_values(rows, slots, kicked, known):
     """Adds one check run's rows to known, {key: row} of that corner or sample, tail currents under (0, tail)."""
     for first in sorted(kicked):
         known[slots[first]] = tail_current(rows, first, CHECK_CURRENT_SLOTS)
+    read = {}
     for index, key in enumerate(slots):
-        if key[0] and key not in known:
-            known[key] = rows[index]
+        if key[0]:
+            read[key] = rows[index]  # the last slot of a key, so a lead slot is passed over
+    for key, row in read.items():
+        known.setdefault(key, row)
     return known
 
 
@@ -215,6 +222,22 @@ def pick(corners, margin=1.005, change_cost=TAIL_CHANGE_COST):
         chosen.append(key)
         key = best[entry][key][1]
     return chosen[::-1]
+
+
+# The top of the range is saturated: above (56,3) each code adds about 0.3 % of amplitude at
+# every corner, so a chain of 64 entries that rise by 0.5 % at all of them may not exist.
+# Such a round takes the next margin; the function row needs only a rise.
+MARGINS = (1.005, 1.003)
+
+
+def pick_rising(corners):
+    for margin in MARGINS:
+        try:
+            return pick(corners, margin=margin)
+        except TableError as error:
+            failure = error
+            print(f"no table rises by {100 * (margin - 1):.1f} % at every corner and sample: {error}")
+    raise failure
 
 
 def steps_entries(chosen):
@@ -315,13 +338,13 @@ def make(corner_names, samples, jobs, runs_only=False):
         raise TableError("the sweep runs at tt, so tt comes first")
     typical = read_sweep(ROOT / "build/table/sweep", "tt") if runs_only else sweep("tt", jobs)
     others, points = corner_names[1:], {}
-    chosen = pick([typical])
+    chosen = pick_rising([typical])
     for round_number in range(ROUNDS):
         if not others and not samples:
             break
         count = check(round_number, chosen, points, others, samples, jobs)
         print(f"round {round_number}: {count} slots at {len(points)} corners and samples")
-        chosen = pick([typical, *map(point_candidates, points.values())])
+        chosen = pick_rising([typical, *map(point_candidates, points.values())])
         if all(key in point_candidates(known) for known in points.values() for key in chosen):
             break
     else:

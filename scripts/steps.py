@@ -26,11 +26,11 @@ CLOCK = 10e-9
 FIRST_LOAD = 55e-9  # the first clock edge after the trim search's last step at 48 ns
 REQUEST_LEAD = 1e-9  # the request changes this long before its clock edge
 WINDOW_PERIODS = 8
-# Settling from the load edge to within 0.02 dB and 0.5 deg, slowest at tt and ss_cold, on
-# the core and bias before their redesign (runs/steps_settling.md)
-SETTLE = 6.7e-9  # a step of one entry
-JUMP_SETTLE = 24.4e-9  # a jump of more than one entry, a part's first entry after the trim included
-FACTOR = 1.5  # each window starts at least this many settling times after its load edge
+# Settling from the load edge to within 0.02 dB and 0.5 deg, slowest of the four corners, on
+# the extracted core with the present table (runs/steps_settling.md, last section)
+SETTLE = 7.8e-9  # a step of one entry (entry 17 at ff_hot)
+JUMP_SETTLE = 27.8e-9  # a jump of more than one entry, a part's first entry after the trim included (18 at tt, 9 at ff_hot)
+FACTOR = 1.4  # each window starts at least this many settling times after its load edge
 SETTLED_DB = 0.05  # a window whose amplitude moves by more than half this has not settled
 
 # PARTS

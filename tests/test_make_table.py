@@ -82,6 +82,21 @@ def test_pick_keeps_the_order_at_every_corner():
         assert all(upper > lower for lower, upper in zip(amplitudes, amplitudes[1:]))
 
 
+def test_pick_rising_takes_the_smaller_margin_where_the_top_is_saturated():
+    # the full tail adds only 0.4 % at every code, so no 64 entries rise by 0.5 % each
+    found = runs(boost=0.0013)
+    for tail in make_table.TAILS:
+        for code in range(64):
+            found[tail][code]["amplitude"] = 0.05 * code * (1 + 0.0013 * tail)
+    corner = make_table.candidates(found)
+    with pytest.raises(make_table.TableError):
+        make_table.pick([corner], margin=1.005)
+    chosen = make_table.pick_rising([corner])
+    assert len(chosen) == 64 and chosen[-1] == (63, 3)
+    amplitudes = [corner[key]["amplitude"] for key in chosen]
+    assert all(upper > 1.003 * lower for lower, upper in zip(amplitudes, amplitudes[1:]))
+
+
 def test_steps_entries_cover_the_eight_and_each_tail_change():
     chosen = [(code, 0) for code in range(1, 21)] + [(code, 1) for code in range(20, 64)]
     entries = make_table.steps_entries(chosen)
@@ -119,7 +134,16 @@ def test_check_slots_measure_tail_currents_then_keys_then_codes_for_k():
     slots, kicked = make_table.check_slots([(40, 1), (63, 3), (12, 0)], measured={(0, 3)})
     current = make_table.CHECK_CURRENT_SLOTS
     assert slots[:current] == [(0, 1)] * current and kicked == {0}
-    assert slots[current:] == [(63, 3), (40, 1), (12, 0), (63, 0), (40, 0)]
+    # each run of keys begins with a lead slot of its first key
+    assert slots[current:] == [(63, 3), (63, 3), (40, 1), (12, 0), (63, 0), (63, 0), (40, 0)]
+
+
+def test_point_values_reads_the_last_slot_of_a_key():
+    slots, kicked = [(63, 3), (63, 3), (40, 1)], set()
+    rows = {0: {"amplitude": 0.9}, 1: {"amplitude": 1.0}, 2: {"amplitude": 0.5}}
+    known = make_table.point_values(rows, slots, kicked, {(40, 1): {"amplitude": 0.4}})
+    assert known[(63, 3)]["amplitude"] == 1.0
+    assert known[(40, 1)]["amplitude"] == 0.4  # a key that an earlier round read keeps that value
 
 
 def test_tail_current_still_moving_fails():

@@ -53,6 +53,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The extracted core cost sixteen times the schematic's simulation time.** Magic writes each finger as a device, so the extracted pa_core held 1048 MOSFETs (100 of them shorted dummies) against 85, and `top` took 637 to 1187 s a corner against about 90 s, which kept the layout key out of the main configuration. scripts/merge_fingers.py now merges the parallel fingers of the extraction into multi-finger devices with their summed junction areas, and keeps every capacitance; `top` at tt on the result gives the unmerged figures (15.941 dBm and 52.33 %, against 15.94 dBm and 52.4 %) in 113 s. Both configurations simulate that netlist.
 
 - **steps timed out on a slower machine.** 51 entries of 20 ns in one deck at 5 ps passed signoff's 30-minute limit. `steps` is now a command bench of parts of at most 13 entries at 10 ps, with slots sized from measured settling, and the table lets the tail level only rise, so few entries stand around tail changes.
+- **make table found no rising choice for the top entry.** On the extracted core with the wider VOSCG branch, the check runs read entries (61,3) to (59,3) 0.5 to 2.6 % above the top entry (63,3) at every corner and sample, while the tt sweep had the top entry highest. The check runs stepped the top entry first, straight after the tail-current slots where the PO runs free at code 0, and its 10 ns slot read about 1 % low (1.960 against 1.971 for the next slot at sample 1). Each run of keys in a check now begins with a lead slot of its first key, which is not read.
 - **The old table did not hold on the new core.** At tt, ten entries with the tail on and few array units were not locked (7 to 90 deg of drift). The table was picked again from block runs at all four corners and four mismatch samples.
 - **The cascode bias recovered slowly.** The output at entries 63 and 31 kept moving for about 300 ns after enable, and at the slow corners `steps` entries after a jump of eight entries did not settle within 50 ns. VCASC's replica mirror carried 0.28 mA into 10.8 pF of bypass. It now carries about 0.8 mA, and every `steps` entry settles within 0.1 dB in 13 ns at ss_cold.
 - **The stress benches started outside the conditions of use.** Each starts from a DC point with the drive stopped and EN high, and the first nanoseconds put 2.6 V on VOSCG. The first 5 ns are no longer kept or judged.

@@ -67,3 +67,50 @@ over the last eight periods of each slot:
 The table was picked for the core before its redesign, so these entries are expected to move
 once `make table` is rerun. The slot sizes (SETTLE, JUMP_SETTLE and FACTOR in
 scripts/steps.py) must then be measured again on the new table.
+
+
+## Extracted core, wider VOSCG branch, table of runs/make_table.txt (main after 44cb091)
+
+`signoff sim signoff/beckonlock.toml steps -j 4` at the four corners, on the extracted core
+with its fingers merged and the table picked again, 26 entries in two parts a corner: function
+0 bad entries at every corner, range 32.29 dB (ff_hot) to 35.32 dB. Each part took 429 to 555 s
+of CPU with eight processes on eight cores. `python3 scripts/steps.py --settling` on each run
+gives the settling from the load edge to within 0.02 dB and 0.5 deg (ns). At the tighter 0.01 dB
+and 0.2 deg, entry 17 at ff_hot had not settled within its window; every other entry had.
+
+| Entry | Slot (ns) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| 63 | 50 | 0.00 | 14.44 | 6.67 | 0.00 |
+| 62 | 20 | 4.44 | 4.44 | 4.44 | 4.44 |
+| 60 | 50 | 5.56 | 11.11 | 13.33 | 4.44 |
+| 59 | 20 | 4.44 | 4.44 | 4.44 | 4.44 |
+| 58 | 20 | 4.44 | 5.56 | 5.56 | 4.44 |
+| 57 | 20 | 4.44 | 4.44 | 4.44 | 3.33 |
+| 56 | 20 | 3.33 | 5.56 | 4.44 | 3.33 |
+| 54 | 50 | 4.44 | 4.44 | 5.56 | 4.44 |
+| 53 | 20 | 4.44 | 4.44 | 4.44 | 3.33 |
+| 46 | 50 | 7.78 | 13.33 | 15.56 | 4.44 |
+| 45 | 20 | 4.44 | 4.44 | 5.56 | 4.44 |
+| 44 | 20 | 4.44 | 5.56 | 5.56 | 4.44 |
+| 43 | 20 | 4.44 | 4.44 | 5.56 | 4.44 |
+| 42 | 20 | 4.44 | 5.56 | 5.56 | 4.44 |
+| 42 | 50 | 11.11 | 15.56 | 17.78 | 7.78 |
+| 41 | 20 | 4.44 | 5.56 | 5.56 | 4.44 |
+| 40 | 20 | 4.44 | 4.44 | 5.56 | 4.44 |
+| 39 | 20 | 4.44 | 5.56 | 5.56 | 4.44 |
+| 36 | 50 | 6.67 | 11.11 | 13.33 | 4.44 |
+| 35 | 20 | 4.44 | 5.56 | 5.56 | 4.44 |
+| 27 | 50 | 15.56 | 24.44 | 24.44 | 13.33 |
+| 26 | 20 | 4.44 | 5.56 | 4.44 | 4.44 |
+| 18 | 50 | 27.78 | 18.89 | 21.11 | 22.22 |
+| 17 | 20 | 5.56 | 6.67 | 6.67 | 7.78 |
+| 9 | 50 | 25.56 | 14.44 | 22.22 | 27.78 |
+| 8 | 20 | 5.56 | 6.67 | 5.56 | 5.56 |
+| 0 | 50 | 11.11 | 12.22 | 15.56 | 16.67 |
+
+The slowest step of one entry settles in 7.8 ns (entry 17 at ff_hot) and the slowest jump in
+27.8 ns (entry 18 at tt, entry 9 at ff_hot), against 6.7 and 24.4 ns on the core before its
+redesign. The slots stay 20 and 50 ns: their windows start 11.1 and 41.1 ns after the load
+edge, 1.4 and 1.48 times those settling times, so FACTOR in scripts/steps.py is now 1.4 with
+SETTLE and JUMP_SETTLE at the measured 7.8 and 27.8 ns. The bench's own check (a window whose
+amplitude moves by more than 0.025 dB fails) passed at every entry and corner.
