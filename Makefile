@@ -60,7 +60,7 @@ JOBS ?= 2
 table: netlist
 	python3 scripts/make_table.py $(CORNERS) --samples $(SAMPLES) --jobs $(JOBS)
 
-# Every table entry at typical, about 25 minutes; the result goes to runs/
+# Every table entry at typical, 1336 ns at 5 ps (about 30 minutes of CPU); the result goes to runs/
 typ: all
 	$(SIM) typ --corner tt > build/typ_tt.sim.txt
 	cp build/signoff/beckonlock.sim.typ/spec/typ/tt/post.log runs/typ_tt.txt

@@ -11,7 +11,8 @@ cross-coupled power oscillator whose tail is set by A7..A6. The oscillator start
 their gates), and its gate bias comes from a replica device at full-tail density, so the tail
 sets its current. The decoder's table keeps the array's current at least equal to the tail's at
 every entry (K >= 1), so both parts scale with the code and the oscillator follows the drive. A
-static 3-bit trim centres the tank. The core is drawn (`make core-layout`).
+static 3-bit trim centres the tank. The core is drawn (`make core-layout`), and every row is
+judged on its extraction.
 
 ```
  REQ[5:0] CLK RST_N EN
@@ -20,61 +21,77 @@ static 3-bit trim centres the tank. The core is drawn (`make core-layout`).
  | amp_ctrl |------------>|    drv    |----------->|         pa_core          |--------|     xfmr      |-- RFOUT
  |SV,d_cosim| T[3:0]  +-->| chain+AND |            | switch array + cascodes  | DRN_N  | k 0.8, Qp 8,  |   50 ohm
  +----------+---------|-+ +-----------+            | PO pair, MIM dividers    |--------| Qs 12, tuned  |
- RFIN_P/N ---------------^  EN on first stage      | 4-unit tail, trim MIM    |        | secondary, CT |
- IREF, EN --> +------+      and every segment      |      (drawn core)        |        +-------+-------+
+ RFIN_P/N ---------------^  EN sampled on the      | 4-unit tail, trim MIM    |        | secondary, CT |
+ IREF, EN --> +------+      drive's edge           |      (drawn core)        |        +-------+-------+
               | bias |-- VCASC VTAIL VOSCG ------->+--------------------------+ TRIM[2:0]      VDDPA
               +------+
 ```
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone on this machine (both `signoff
-run`s, as `make test` starts them). Every schematic figure is from the xschem netlists with the
-kit's junction areas, the drawn core's port wiring from its extraction added in
-`spice/pa_top.spice` and the decoder in the loop through d_cosim. The extracted column is the
-`top` bench around the extracted core in `signoff/core.toml`, at the worst of the four corners
-(15.94 dBm and 52.4 % at tt). signoff still files those two rows as schematic, because the
-driver and the bias are not drawn, and they stand open for that in `signoff/pending`. The
-envelope model is not built.
+The figures below come from one `.ci/run` on a clean clone of commit 040c67e on this machine
+(both `signoff run`s, as `make test` starts them; 27.0 minutes on eight cores). Every figure
+is from the drawn core's extraction (`signoff extract`, its parallel fingers merged into
+multi-finger devices by `scripts/merge_fingers.py`, every capacitance kept), with the driver and
+the bias from their schematics with the kit's junction areas and the decoder in the loop through
+d_cosim. `signoff/core.toml` runs the same `top` bench around the same extracted core for its
+rows core_pout and core_de (13.89 dBm and 45.39 % at ss_hot), where it passes (SIGNOFF PASS).
+The envelope model is not built.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Extracted, worst | Bench |
-|---|---|---|---|---|---|---|---|
-| pout_top, pout_typ | >= 12 dBm; 14 to 16 dBm at tt | 15.72 dBm | 14.36 dBm | 13.55 dBm | 16.66 dBm | 13.86 dBm (ss_hot) | `top` |
-| de_top (stretch 45 % at tt) | >= 30 % | 48.6 % | 46.8 % | 42.3 % | 48.0 % | 45.6 % (ss_hot) | `top` |
-| po_start | >= 0.5 V | 1.50 V | 0.76 V | 0.73 V | 2.09 V | | `postart` |
-| range | >= 20 dB | 33.6 dB | 34.8 dB | 35.3 dB | 33.0 dB | | `steps` |
-| function (bad entries) | 0 | 0 | 1 (missed) | 0 | 0 | | `steps` |
-| wake (longest of entries 63, 31, 0) | <= 150 ns | 61.1 ns | 54.4 ns | 73.3 ns | 60.0 ns | | `wake` |
-| drive_power | <= 20 mW | 11.48 mW | | | | | `drive` |
-| powerdown | <= 10 uA | | | | 0.46 uA | | `pdown` |
-| stress, stress_steps, stress_trim | >= 0 V | | | | -0.061 V (missed) | | `stress*` |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| pout_top, pout_typ | >= 12 dBm; 14 to 16 dBm at tt | 15.95 dBm | 14.67 dBm | 13.89 dBm | 16.83 dBm | `top` |
+| de_top (stretch 45 % at tt) | >= 30 % | 52.5 % | 50.7 % | 45.4 % | 49.7 % | `top` |
+| po_start | >= 0.5 V | 1.51 V | 0.76 V | 0.72 V | 2.12 V | `postart` |
+| range | >= 20 dB | 32.9 dB | 34.3 dB | 35.3 dB | 32.3 dB | `steps` |
+| function (bad entries) | 0 | 0 | 0 | 0 | 0 | `steps` |
+| wake (longest of entries 63, 31, 0) | <= 150 ns | 44.4 ns | 42.2 ns | 42.2 ns | 43.3 ns | `wake` |
+| drive_power | <= 20 mW | 11.17 mW | | | | `drive` |
+| powerdown | <= 10 uA | | | | 0.46 uA | `pdown` |
+| stress | >= 0 V | | | | -0.063 V (missed) | `stress` |
+| stress_steps, stress_trim | >= 0 V | | | | -0.078 V, -0.064 V (missed) | `stress_steps`, `stress_trim` |
 
 Notes on these figures:
 
 - drive_power and powerdown count the driver, the bias and the IREF pin. The decoder runs in
   d_cosim and draws no supply current there, so it is not counted yet.
-- The stress rows are missed by the driver's ordinary gate edges at 1.98 V (segment 5 hold),
-  which pass the thin rating by 0.061 V on a 50 ps average. EN and the segment enables are
-  sampled on the drive's own edge, so EN switching no longer sets the figure. The attempts are
-  recorded in `runs/stress_attempts.md`.
-- The function row is missed at ss_cold by entry 54, the first entry with the tail on. The
-  table was picked from block runs at all four corners and four mismatch samples
-  (`runs/make_table.txt`, `runs/table.csv`) before the cascode bias's current was raised, and
-  was not picked again on that bias.
-- The power oscillator starts on its own at every corner (`postart`, code 0, full tail) and
-  at seven crossed corners (`runs/crossed_corners.md`, `make crossed`). Its loop gain at the
-  balanced point is 2.2 at ss_cold (gm 28.7 mS, 0.67 of the opposite drain on each gate,
-  234 ohm across the drains at the time of that run).
+- The stress rows are missed by ordinary gate edges at 1.98 V, which pass the thin rating on a
+  50 ps average: the driver's first stage (-0.063 V) and, during the entry steps, segment 0's
+  gate net GN0, which reaches 2.06 V (-0.078 V). EN and the segment enables are sampled on the
+  drive's own edge, so EN switching no longer sets the figure. The 41 attempts are recorded in
+  `runs/stress_attempts.md`.
+- The table was picked on this core from block runs at all four corners and four mismatch
+  samples at tt (`make table`, `runs/make_table.txt`, `runs/table.csv`). The tail level rises at
+  entries 42, 45 and 59. `steps` steps the table from the top down; a step up where the tail
+  level rises settles more slowly (see `make typ` below).
+- The power oscillator starts on its own at every corner (`postart`, code 0, full tail). At
+  seven crossed corners it was shown on the schematic core before the VOSCG branch was widened
+  (`runs/crossed_corners.md`, `make crossed`). Its loop gain at the balanced point is 2.2 at
+  ss_cold (gm 28.7 mS, 0.67 of the opposite drain on each gate, 234 ohm across the drains at the
+  time of that run).
+- The wake figure fell from 73.3 ns to 42 to 44 ns when VOSCG's branch was made four times
+  wider, so that it recharges the PO's coupling MIMs and gates quickly after each enable
+  (`runs/wake_settling.md`).
 - The transformer was swept at tt (`make xfmr-sweep`, `runs/xfmr_sweep.txt`): 0.6 of the first
   impedance level (3.78 nH a primary half), 2.0:1 and a 41 um secondary MIM, which present
   203 ohm across the drains at 69.3 % passive efficiency.
 
 ## Curves
 
-The drains at the top entry are the ICD's half sines, peaking at 4.64 V at tt (schematic,
-`top` at tt during design, before the cascode bias's current was raised; `make plots` redraws it):
+The drains at the top entry are the ICD's half sines, peaking at 4.92 V at tt (extracted core,
+`make plots` after the clean-clone run, `top` at tt):
 
 ![Drains at the top entry](doc/drains_top.png)
+
+Output power and phase of all 64 entries at tt (extracted core, `make typ`, `runs/typ_tt.txt`,
+42 minutes of wall time beside the CI run). It counts up through the entries at 20 ns a slot
+and reads each 9 ns after its load. At the three entries where the tail level rises (42, 45 and
+59) the output has not yet settled there: the array shrinks at once, the new tail unit's
+current comes up over about 20 ns, and the output dips by about 0.27 dB meanwhile, so those
+entries read 0.01 to 0.15 dB below the entry before (`typ_tail_rise` in `signoff/pending`).
+Stepped down, as `steps` does, every entry rises above the next lower one at all four corners.
+
+![All entries at tt](doc/typ_entries.png)
 
 The drawn core, 0.058 mm^2: the two switch arrays in a common-centroid interleave mirrored about
 the axis, the oscillator pair in its isolated p-well on the axis with the tail units and their
@@ -82,9 +99,6 @@ gate switches below, and the MIM and trim row above (`make core-layout`, drawn b
 `scripts/core_layout_png.py`):
 
 ![The drawn core](doc/core_layout.png)
-
-`make typ` was not run on this design. `runs/typ_tt.txt` and `doc/typ_entries.png` are the
-first cut's and stand open in `signoff/pending`.
 
 ## Use
 
@@ -97,7 +111,9 @@ make test    # netlists, decoder, core layout, pytest, then signoff run on both 
 
 The schematics in `xschem/` are the sources of the three leaf blocks, with the reason for
 each size written beside its device. `make core-layout` draws the core with Magic
-(`layout/pa_core.tcl`), and `make pex` runs `top` at tt around the extracted core.
+(`layout/pa_core.tcl`), `make extracted` extracts it and merges its fingers
+(`build/extracted/pa_core_merged.spice`, which both configurations simulate), and `make pex`
+runs `top` at tt around it.
 `make table CORNERS="tt ss_cold ss_hot ff_hot"` sweeps every code at tt, checks the picked
 entries at the other corners and at four mismatch samples, and writes `rtl/amp_table.svh` and
 the steps bench's entries. `make wake` prints the time to lock, `make crossed` runs the short
@@ -142,19 +158,22 @@ Each bench is a plain ngspice deck in `benches/`, or a command that runs such de
 measurement scripts in `scripts/` read the waveform files that the decks write. Every
 transistor bench searches the trim first, inside its own transient.
 
-| Bench | Simulated | Wall time for one corner | Corners |
+| Bench | Simulated | Time for one corner | Corners |
 |---|---|---|---|
-| `top`, `drive` | 75 ns at 5 ps | 84 to 103 s; `drive` 241 s | 4, and 1 |
-| `postart` | 40 ns | 51 to 73 s | 4 |
-| `steps` | two parts of about 300 ns at 10 ps | 728 to 1176 s a part, parts side by side | 4 |
-| `wake` | three processes of 262 to 442 ns at 10 ps | 456 to 1189 s a process, side by side | 4 |
-| `pdown` | 60 ns | 127 s | 1 |
-| `stress`, `stress_steps`, `stress_trim` | 150, 112 and 92 ns | 242, 182 and 138 s | 1 |
-| `top` on the extracted core (`signoff/core.toml`) | 75 ns | 637 to 1187 s | 4 |
+| `top`, `drive` | 75 ns at 5 ps | 161 to 186 s wall; `drive` 177 s | 4, and 1 |
+| `postart` | 40 ns | 87 to 96 s wall | 4 |
+| `steps` | two parts of 455 and 495 ns at 10 ps, side by side | 540 to 750 s of CPU a part; 981 to 1272 s wall | 4 |
+| `wake` | three processes of 292, 292 and 222 ns at 10 ps, side by side | 211 to 436 s of CPU a process; 406 to 793 s wall | 4 |
+| `pdown` | 60 ns | 147 s wall | 1 |
+| `stress`, `stress_steps`, `stress_trim` | 150, 112 and 92 ns | 296, 182 and 153 s wall | 1 |
+| `top` in `signoff/core.toml` | 75 ns at 5 ps | 184 to 282 s wall | 4 |
 
-The times are wall times of single-threaded ngspice runs in that `.ci/run`, where the command
-benches' parts took the machine to about 16 processes on eight cores, so each run's CPU time is
-about half its wall time. The beckonlock run's spec group took 1724 s, and the processes add up
-to about 155 core-minutes; the core's configuration adds about 45. That is about 200
-core-minutes, and the whole `.ci/run` took 31.5 minutes on eight cores, over the 30 minutes planned
-(ci_cpu in `signoff/pending`).
+The wall times are those of single-threaded ngspice runs in that `.ci/run`, where the command
+benches' parts took the machine to about 14 processes on eight cores (with `make typ` running
+beside it), so a run's CPU time is about half its wall time; `steps` and `wake` print their
+parts' CPU time. The beckonlock run's spec group took 1552 s and the core's 487 s. The whole
+`.ci/run` took 27.0 minutes on eight cores and 183 core-minutes (user and system time of the
+run's processes), within the 30 minutes and about 200 core-minutes planned; on a two-core
+machine that is about 95 minutes. The extracted core costs about what the schematic core did
+(`top` at tt in 113 s against about 90 s on a quiet machine) once its fingers are merged;
+unmerged it cost 637 to 1187 s a corner.

@@ -50,6 +50,9 @@ Where a run's worst device lies outside the driver, the driver's own worst is gi
 | 36 | `stress` | ff_hot | attempt 29's driver; core tail gates switched by a pfet pass on VTAIL (its well on VTAIL, driven by an inverter on VTAIL) and a thick pull-down; thick VOSCG clamp; 0.8 pF on VTAIL and VOSCG; the first 5 ns (the bench's own start from a DC point with the drive stopped and EN high) not judged; transformer at 0.6 of the first impedance level | -0.061 V | driver's segment 5 hold (xmnhsp5), drain to gate; core -0.048 V (MVN0, drain to gate), bias -0.032 V |
 | 37 | `stress_steps` | ff_hot | as attempt 36 | -0.061 V | driver's segment 5 hold; core -0.047 V (switch gate GN5 to bulk), bias -0.003 V |
 | 38 | `stress_trim` | ff_hot | as attempt 36 | -0.061 V | driver's segment 5 hold; core -0.045 V (switch gate GN5 to bulk), bias -0.003 V |
+| 39 | `stress` | ff_hot | attempt 36 on the extracted core (fingers merged) with VOSCG's branch four times wider, in the clean-clone `.ci/run` after 040c67e | -0.0634 V | driver XMNFN0 drain to gate; core XM10 (merged thin switch) -0.046 V, bias XMENN -0.028 V |
+| 40 | `stress_steps` | ff_hot | as attempt 39 | -0.0783 V | driver XMNFN0 drain to bulk and core XM53 (merged thin switch of segment 0) source to gate, both -0.0783 V: segment 0's gate net GN0 at 2.06 V on its 50 ps average during the entry steps |
+| 41 | `stress_trim` | ff_hot | as attempt 39 | -0.064 V | driver XMNFN0 drain to gate; core XM10 -0.047 V, bias XMENN -0.011 V |
 
 The enable path no longer sets the driver's figure. With EN and the segment enables sampled
 on the drive's edge, the driver's worst in the whole PA (attempts 30 to 35) is -0.061 V, where
@@ -65,3 +68,9 @@ only on ordinary edges too (a segment's gate net as its final inverter switches,
 inverter's output). The row's worst is the driver's -0.061 V. Every
 remaining figure is an ordinary gate edge at 1.98 V, which the 50 ps average does not absorb.
 The row stays unmet at -0.061 V.
+
+Attempts 39 to 41 are the same driver on the extracted core. The extracted gate nets carry
+their own wiring in place of pa_top's lumped estimates, and during the entry steps segment 0's
+gate net GN0 now overshoots to 2.06 V on the 50 ps average: the driver's final nfet sees it
+drain to bulk and the core's segment 0 switch source to gate, -0.0783 V. The rows stay unmet at -0.0634,
+-0.0783 and -0.064 V.
