@@ -86,8 +86,9 @@ The drains at the top entry are the ICD's half sines, peaking at 4.92 V at tt (e
 Output power and phase of all 64 entries at tt (extracted core, `make typ`, `runs/typ_tt.txt`,
 42 minutes of wall time beside the CI run). It counts up through the entries at 20 ns a slot
 and reads each 9 ns after its load. At the three entries where the tail level rises (42, 45 and
-59) the output has not yet settled there: the array shrinks at once, the new tail unit's
-current comes up over about 20 ns, and the output dips by about 0.27 dB meanwhile, so those
+59) the output has not yet settled there: the array shrinks at once, the new tail units'
+current comes up over about 20 ns (their gates charge through small pass pfets and pull VTAIL
+down; `doc/failures.md`), and the output dips by about 0.27 dB meanwhile, so those
 entries read 0.01 to 0.15 dB below the entry before (`typ_tail_rise` in `signoff/pending`).
 Stepped down, as `steps` does, every entry rises above the next lower one at all four corners.
 
@@ -174,6 +175,7 @@ beside it), so a run's CPU time is about half its wall time; `steps` and `wake` 
 parts' CPU time. The beckonlock run's spec group took 1552 s and the core's 487 s. The whole
 `.ci/run` took 27.0 minutes on eight cores and 183 core-minutes (user and system time of the
 run's processes), within the 30 minutes and about 200 core-minutes planned; on a two-core
-machine that is about 95 minutes. The extracted core costs about what the schematic core did
+machine that is about 95 minutes. A second clean-clone run, of 23af314 with nothing beside it, gave the
+same figures in 23.7 minutes and 169 core-minutes. The extracted core costs about what the schematic core did
 (`top` at tt in 113 s against about 90 s on a quiet machine) once its fingers are merged;
 unmerged it cost 637 to 1187 s a corner.

@@ -54,7 +54,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **steps timed out on a slower machine.** 51 entries of 20 ns in one deck at 5 ps passed signoff's 30-minute limit. `steps` is now a command bench of parts of at most 13 entries at 10 ps, with slots sized from measured settling, and the table lets the tail level only rise, so few entries stand around tail changes.
 - **make table found no rising choice for the top entry.** On the extracted core with the wider VOSCG branch, the check runs read entries (61,3) to (59,3) 0.5 to 2.6 % above the top entry (63,3) at every corner and sample, while the tt sweep had the top entry highest. The check runs stepped the top entry first, straight after the tail-current slots where the PO runs free at code 0, and its 10 ns slot read about 1 % low (1.960 against 1.971 for the next slot at sample 1). Each run of keys in a check now begins with a lead slot of its first key, which is not read.
-- **make typ reads three entries below the one before.** The typ bench counts up through the 64 entries with 20 ns slots and reads each 9 ns after its load edge. At the three entries where the tail level rises (42, 45 and 59), the array shrinks at once and the new tail unit's current comes up over about 20 ns, so the output first dips by about 0.27 dB and comes within 0.02 dB of the slot's last period only about 20 ns after the request (per-period readings of the waveforms behind runs/typ_tt.txt). Entry 59 reads 15.355 dBm against 15.503 dBm for entry 58. The `steps` bench steps the table from the top down, where a tail unit turns off and the output settles within 8 ns, and found every entry above the next lower one at all four corners. The slow rise of a tail unit is not mended yet; it stands in signoff/pending (typ_tail_rise).
+- **make typ reads three entries below the one before.** The typ bench counts up through the 64 entries with 20 ns slots and reads each 9 ns after its load edge. At the three entries where the tail level rises (42, 45 and 59), the array shrinks at once and the new tail unit's current comes up over about 20 ns, so the output first dips by about 0.27 dB and comes within 0.02 dB of the slot's last period only about 20 ns after the request (per-period readings of the waveforms behind runs/typ_tt.txt). Entry 59 reads 15.355 dBm against 15.503 dBm for entry 58. The `steps` bench steps the table from the top down, where a tail unit turns off and the output settles within 8 ns, and found every entry above the next lower one at all four corners. A deck stepping 58 to 59 by hand (the typ run's netlist and its ngspice settings, VTAIL, the tail node and the four tail gates written out) shows why: the two tail units that turn on charge their 160/0.5 thick gates from VTAIL through their 2/0.18 pass pfets with a time constant of about 5 ns (0.53 V at 4.4 ns, 0.99 V at 11 ns), and the charge they take pulls VTAIL, and with it the two units already on, from 1.143 V down to 1.061 V, from which the 80 uA diode branch brings it back over about 20 ns. Wider pass pfets and a stiffer VTAIL (more current in its branch, more bypass) are the means; neither is made yet, and the item stands in signoff/pending (typ_tail_rise).
 - **The old table did not hold on the new core.** At tt, ten entries with the tail on and few array units were not locked (7 to 90 deg of drift). The table was picked again from block runs at all four corners and four mismatch samples.
 - **The cascode bias recovered slowly.** The output at entries 63 and 31 kept moving for about 300 ns after enable, and at the slow corners `steps` entries after a jump of eight entries did not settle within 50 ns. VCASC's replica mirror carried 0.28 mA into 10.8 pF of bypass. It now carries about 0.8 mA, and every `steps` entry settles within 0.1 dB in 13 ns at ss_cold.
 - **The stress benches started outside the conditions of use.** Each starts from a DC point with the drive stopped and EN high, and the first nanoseconds put 2.6 V on VOSCG. The first 5 ns are no longer kept or judged.
