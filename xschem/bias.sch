@@ -87,7 +87,7 @@ C {lab_pin.sym} 180 500 0 0 {name=l49 lab=VOSCG}
 C {lab_pin.sym} 220 470 0 0 {name=l50 lab=VOSCG}
 C {lab_pin.sym} 220 530 0 0 {name=l51 lab=nrs}
 C {lab_pin.sym} 220 500 0 0 {name=l52 lab=nrs}
-T {replica of one oscillator device at full-tail density, body on its source like the pair; 4 fingers, so its 1/gm and its start current recharge VOSCG within about 30 ns of EN} 140 550 0 0 0.2 0.2 {}
+T {replica of one oscillator device at full-tail density, body on its source like the pair; 4 fingers of the first replica, so its 1/gm and its start current recharge VOSCG soon after EN (runs/wake_settling.md)} 140 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 500 0 0 {name=MOSCCL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 580 500 0 0 {name=l53 lab=ENB}
 C {lab_pin.sym} 620 470 0 0 {name=l54 lab=VOSCG}
@@ -168,13 +168,13 @@ C {lab_pin.sym} 1380 1000 0 0 {name=l201 lab=NRD}
 C {lab_pin.sym} 1420 1030 0 0 {name=l202 lab=VOSCG}
 C {lab_pin.sym} 1420 970 0 0 {name=l203 lab=VDDD}
 C {lab_pin.sym} 1420 1000 0 0 {name=l204 lab=VDDD}
-T {4:1 of the replica unit current (about 0.3 mA), so VOSCG follows the tail over corners and charges the coupling MIMs and gates quickly after EN} 1340 1050 0 0 0.2 0.2 {}
+T {4:1 of the replica unit current, so VOSCG follows the tail over corners and charges the coupling MIMs and gates quickly after EN} 1340 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1000 0 0 {name=MROSC L=0.9 W=4 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 1000 0 0 {name=l205 lab=ENI}
 C {lab_pin.sym} 1820 970 0 0 {name=l206 lab=nrs}
 C {lab_pin.sym} 1820 1030 0 0 {name=l207 lab=VSS}
 C {lab_pin.sym} 1820 1000 0 0 {name=l211 lab=VSS}
-T {triode nfet, 4 times the lift of one replica unit: lifts the replica source to where the tail node must sit. Its resistance rises where the replica current falls (ss, hot), so the lift holds over corners} 1740 1050 0 0 0.2 0.2 {}
+T {triode nfet, four of the first lift device in parallel for four times its current at the same drop: lifts the replica source to where the tail node must sit. Its resistance rises where the replica current falls (ss, hot), so the lift holds over corners} 1740 1050 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2200 1000 0 0 {name=RCAS W=0.69 L=0.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 970 0 0 {name=l208 lab=ncas}
 C {lab_pin.sym} 2200 1030 0 0 {name=l209 lab=VSS}

@@ -33,7 +33,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 - **Reference pin out of compliance at ss_cold.** A series NMOS between the IREF pin and the mirror diode dropped about 0.8 V at ss and -40 C, which left the pin at 1.54 V and the bench's PMOS source in triode (25 uA instead of 100 uA). The pin is now the diode's drain, and power-down opens the diode's gate link (a transmission gate that carries no DC) while a clamp grounds the gate, so the pin sits one Vgs above ground and draws nothing in power-down.
 - **VOSCG too slow to wake.** With 50 uA into a 0.8 pF bypass, VOSCG took 98 ns at tt and 234 ns at ss_cold to settle. The mirror is now 1:1 at 100 uA into a 0.2 pF bypass, and VOSCG settles in 24 to 30 ns at every corner.
-- **The output's phase crept for 300 ns after enable.** With VCASC fast, the wake bench's figure at entries 63 and 31 still moved until EN had been high for about 350 ns (73.3 ns at ss_hot in a 350 ns window, 46.7 ns in a 200 ns one). Writing out the bias nodes in a wake part showed VOSCG rising from 0.69 V to 1.52 V over 200 ns: its 80 uA mirror charged both coupling MIMs and both PO gates (about 5 pF) through the gate resistors, from zero after every power-down. The whole VOSCG branch (mirror, replica and triode lift) is now four times wider, which keeps its current density and lift; the figure stops moving from 170 ns, the longest lock fell to 42.2 ns, and the wake windows are 200, 200 and 130 ns (runs/wake_settling.md).
+- **The output's phase crept for 300 ns after enable.** With VCASC fast, the wake bench's figure at entries 63 and 31 still moved until EN had been high for about 350 ns (73.3 ns at ss_hot in a 350 ns window, 46.7 ns in a 200 ns one). Writing out the bias nodes in a wake part showed VOSCG rising from 0.69 V to 1.52 V over 200 ns: its mirror (about 80 uA, estimated from the 1:128 ratio of VTAIL's diode to the tail) charged both coupling MIMs and both PO gates (about 5 pF) through the gate resistors, from zero after every power-down. The whole VOSCG branch (mirror, replica and triode lift) is now four times wider, which keeps its current density and lift; the figure stops moving from 170 ns, the longest lock fell to 42.2 ns, and the wake windows are 200, 200 and 130 ns (runs/wake_settling.md).
 - **Replica unit in triode.** A narrow PMOS diode (12 um) held the replica's drain at 0.5 V, so the replica did not run as the array's units do. A 40 um diode keeps the drain near 1 V.
 
 ## Whole PA at ff_hot (stress)

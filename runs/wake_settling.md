@@ -86,7 +86,7 @@ run) showed what moved: VTAIL and VCASC had settled 40 ns after EN rose, but VOS
 0.69 V at 41 ns to 1.52 V at 221 ns, with the phase of the output following it (5.0 deg at
 61 ns, 0.5 deg at 161 ns). The PO gates sit on VOSCG through the gate resistors, so VOSCG
 charges both coupling MIMs and both gates (about 5 pF with its own bypass) from a mirror of
-about 80 uA, and EN's clamp empties them at every power-down. (That probe was the part's deck
+about 80 uA (estimated from the 1:128 ratio of VTAIL's diode to the tail), and EN's clamp empties them at every power-down. (That probe was the part's deck
 run by hand with ngspice, without the `set ngbehavior=hsa` that signoff puts in each run's
 .spiceinit, so its voltages are indicative only; the runs below are signoff's.) The branch was scaled by four
 (mirror, replica and triode lift together, so the replica's current density and lift stay as
