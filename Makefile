@@ -35,6 +35,11 @@ build/rtl/amp_ctrl.vvp: $(RTL)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I rtl -s amp_ctrl_cosim -o $@ \
 		rtl/amp_ctrl_cosim.sv rtl/amp_ctrl.sv $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
 
+# The decoder's testbench and reset test, outside signoff (logs in build/logic)
+.PHONY: logic
+logic:
+	python3 scripts/logic.py
+
 # STRESS PROBES
 # The PA's stress benches share one list, since each instantiates pa_top as xpa.
 build/stress_probes.spice: $(NETLISTS) spice/pa_top.spice benches/stress.sp scripts/stress.py

@@ -179,3 +179,11 @@ machine that is about 95 minutes. A second clean-clone run, of 23af314 with noth
 same figures in 23.7 minutes and 169 core-minutes. The extracted core costs about what the schematic core did
 (`top` at tt in 113 s against about 90 s on a quiet machine) once its fingers are merged;
 unmerged it cost 637 to 1187 s a corner.
+
+The decoder's `logic` bench is a command bench with no corners (`scripts/logic.py`, run alone
+by `make logic`). It compiles and runs two Icarus testbenches in `rtl/tb/`: a self-checking
+testbench against a reference model that reads `runs/table.csv`, which prints `failures`, and a
+reset test from unknown registers, which prints `reset_unknowns`. Both were 0 in
+`signoff sim signoff/beckonlock.toml logic --corner tt`, which took 1.7 s of CPU, and its
+planted fault (`tests/faults/swapped_table_entries.patch`) gave 33 failures in 5 s of CPU.
+These figures come from runs on their own, not from the `.ci/run` above.
