@@ -89,7 +89,18 @@ test: all
 # Datasheet plots from the last top run at tt and runs/typ_tt.txt
 plots:
 	$(SIM) top --corner tt > /dev/null
-	python3 scripts/plots.py
+	python3 scripts/plots.py drains entries
+
+# The wake at the top entry at tt for the datasheet (about 7 minutes of wall time)
+.PHONY: wake-plot datasheet
+wake-plot: all
+	$(SIM) wake --corner tt | grep -E 't_lock'
+	python3 scripts/plots.py wake
+
+# doc/datasheet.md from the last signoff run's reports of both configurations, signoff/pending
+# and runs/; it runs no simulation
+datasheet:
+	python3 scripts/datasheet.py
 
 # Transformer sweep of top at tt (impedance level, turns, secondary MIM), 27 runs of about 50 s; the result goes to runs/
 .PHONY: xfmr-sweep

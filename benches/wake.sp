@@ -18,13 +18,13 @@ rreq0 req0_src req0 100
 .control
 set gate_p = xpa.xanalog.gp5
 set gate_n = xpa.xanalog.gn5
-save v(en) v(req5) v(req4) v(req0)
+save v(en) v(req5) v(req4) v(req0) v(xpa.xanalog.vcasc) v(xpa.xanalog.vtail) v(xpa.xanalog.voscg)
 .endc
 .include trim_search.spice
 
 .control
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(sec) v(rfin_p) v(rfin_n) v(en) v(req5) v(req4) v(req0)
+wrdata wake.dat v(sec) v(rfin_p) v(rfin_n) v(en) v(req5) v(req4) v(req0) v(xpa.xanalog.vcasc) v(xpa.xanalog.vtail) v(xpa.xanalog.voscg)
 .endc
 .end

@@ -83,7 +83,15 @@ The drains at the top entry are the ICD's half sines, peaking at 4.92 V at tt (e
 
 ![Drains at the top entry](doc/drains_top.png)
 
-Output power and phase of all 64 entries at tt (extracted core, `make typ`, `runs/typ_tt.txt`,
+The wake at the top entry at tt (extracted core, `make wake-plot`, the top entry's part of a
+`wake` run at tt). After 40 ns of power-down, EN rises and the output is within 1 dB and 5
+degrees of its settled value after 37.8 ns. The lower panel shows VCASC, VTAIL and VOSCG, which
+start from where the power-down left them. The longest of the three entries at tt is 44.4 ns
+(entry 31).
+
+![Wake at the top entry](doc/wake.png)
+
+Output power, drain efficiency and phase of all 64 entries at tt (extracted core, `make typ`, `runs/typ_tt.txt`,
 42 minutes of wall time beside the CI run). It counts up through the entries at 20 ns a slot
 and reads each 9 ns after its load. At the three entries where the tail level rises (42, 45 and
 59) the output has not yet settled there: the array shrinks at once, the new tail units'
@@ -103,11 +111,12 @@ gate switches below, and the MIM and trim row above (`make core-layout`, drawn b
 
 ## Use
 
-Two commands cover the work:
+Three commands cover the work:
 
 ```
-make typ     # all 64 entries at tt: output power, drain efficiency and phase
-make test    # netlists, decoder, core layout, pytest, then signoff run on both configurations
+make typ        # all 64 entries at tt: output power, drain efficiency and phase
+make test       # netlists, decoder, core layout, pytest, then signoff run on both configurations
+make datasheet  # doc/datasheet.md from the last signoff run's reports, signoff/pending and runs/
 ```
 
 The schematics in `xschem/` are the sources of the three leaf blocks, with the reason for
@@ -117,7 +126,8 @@ each size written beside its device. `make core-layout` draws the core with Magi
 runs `top` at tt around it.
 `make table CORNERS="tt ss_cold ss_hot ff_hot"` sweeps every code at tt, checks the picked
 entries at the other corners and at four mismatch samples, and writes `rtl/amp_table.svh` and
-the steps bench's entries. `make wake` prints the time to lock, `make crossed` runs the short
+the steps bench's entries. `make wake` prints the time to lock and `make wake-plot` draws
+`doc/wake.png` from the same run. `make crossed` runs the short
 benches at the crossed corners, and `make xfmr-sweep` sweeps the transformer.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
@@ -179,3 +189,9 @@ machine that is about 95 minutes. A second clean-clone run, of 23af314 with noth
 same figures in 23.7 minutes and 169 core-minutes. The extracted core costs about what the schematic core did
 (`top` at tt in 113 s against about 90 s on a quiet machine) once its fingers are merged;
 unmerged it cost 637 to 1187 s a corner.
+
+The planted bias fault (`tests/faults/missing_nref_clamp.patch`, a [[fault]] of
+`signoff/beckonlock.toml`) reruns `pdown` at ff_hot on a patched copy after `make netlist`. It
+has not been timed inside a whole CI run. Run on its own, beside other work on the machine, it
+took 139 s wall, and the same patched bench took 104 s of CPU, so CI grows by about 2
+core-minutes.
