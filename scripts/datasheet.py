@@ -49,7 +49,7 @@ class DatasheetError(Exception):
 def need(path):
     path = pathlib.Path(path)
     if not path.is_file():
-        raise DatasheetError(f"{path} is missing")
+        raise DatasheetError(f"{shown_path(path)} is missing")
     return path
 
 
@@ -351,8 +351,15 @@ def render(template, sections):
     return text
 
 
+def shown_path(path):
+    try:
+        return pathlib.Path(path).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return pathlib.Path(path).as_posix()
+
+
 def specification(reports, date, commit, tables):
-    folders = ", ".join(f"`{pathlib.Path(folder).as_posix()}`" for folder in reports)
+    folders = ", ".join(f"`{shown_path(folder)}`" for folder in reports)
     lines = ["## Specification", "",
              f"The figures below come from the signoff reports in {folders}, written on "
              f"{date:%Y-%m-%d %H:%M} UTC on commit {commit}. Each row is given at each of its corners, "
@@ -360,7 +367,7 @@ def specification(reports, date, commit, tables):
              "",
              f"The source of a row is its testbench. Every transistor testbench simulates the drawn core "
              f"from its extraction ({TRANSISTORS}), with the driver and the bias from their schematics and "
-             f"the decoder in the loop through d_cosim, so signoff calls such a row met on the schematic. The "
+             f"the decoder in the loop through d_cosim, so signoff's status for such a row ends in 'on the schematic'. The "
              f"`model` rows come from the {SOURCES['model']}, `logic` from the {SOURCES['logic']} and "
              f"`flow` from the {SOURCES['flow']}.", ""]
     for title, table in tables:
