@@ -35,6 +35,13 @@ build/rtl/amp_ctrl.vvp: $(RTL)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I rtl -s amp_ctrl_cosim -o $@ \
 		rtl/amp_ctrl_cosim.sv rtl/amp_ctrl.sv $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
 
+# DECODER THROUGH ORFS
+# The stock flow for sky130hd in build/flow, then OpenSTA at both Liberty corners (about 2
+# minutes on two cores); the bench flow runs the same script in its own folder.
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
+
 # STRESS PROBES
 # The PA's stress benches share one list, since each instantiates pa_top as xpa.
 build/stress_probes.spice: $(NETLISTS) spice/pa_top.spice benches/stress.sp scripts/stress.py
