@@ -35,6 +35,21 @@ build/rtl/amp_ctrl.vvp: $(RTL)
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -I rtl -s amp_ctrl_cosim -o $@ \
 		rtl/amp_ctrl_cosim.sv rtl/amp_ctrl.sv $(SC_VERILOG)/primitives.v $(SC_VERILOG)/sky130_fd_sc_hd.v
 
+# DECODER AS KIT CELLS
+# drive and pdown simulate amp_ctrl as its synthesised sky130_fd_sc_hd cells, so that its supply
+# current counts (spice/pa_top_cells.spice).
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+.PHONY: decoder
+decoder: build/decoder/amp_ctrl.spice
+
+build/decoder/amp_ctrl.json: rtl/amp_ctrl.sv rtl/amp_table.svh scripts/synth_decoder.tcl
+	@mkdir -p build/decoder
+	yosys -q -l build/decoder/synth.log -c scripts/synth_decoder.tcl -- $@
+
+build/decoder/amp_ctrl.spice: build/decoder/amp_ctrl.json scripts/cells_spice.py
+	python3 scripts/cells_spice.py $< amp_ctrl $(KIT_SPICE) $@
+
 # DECODER THROUGH ORFS
 # The stock flow for sky130hd in build/flow, then OpenSTA at both Liberty corners (about 2
 # minutes on two cores); the bench flow runs the same script in its own folder.
@@ -58,7 +73,7 @@ SIM := signoff sim signoff/beckonlock.toml
 
 .PHONY: all table typ wake test plots
 
-all: netlist rtl core-layout extracted
+all: netlist rtl decoder core-layout extracted
 
 # Every code and tail level at tt, then the table's entries checked and repaired at the
 # other corners and at SAMPLES mismatch samples at tt; JOBS block runs at once

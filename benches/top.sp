@@ -4,54 +4,5 @@ beckonlock top entry: output power, drain efficiency, phase and drive power afte
 xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 trim1 trim0
 + iref vddpa vddd 0 pa_top
 
-* CONTROLS
-* Top entry (63), enable from the start, reset released before the first clock.
-ven en_src 0 {vdd}
-ren en_src en 100
-vreq5 req5 0 {vdd}
-vreq4 req4 0 {vdd}
-vreq3 req3 0 {vdd}
-vreq2 req2 0 {vdd}
-vreq1 req1 0 {vdd}
-vreq0 req0 0 {vdd}
-
-.control
-set tstop = 75n
-set gate_p = xpa.xanalog.gp5
-set gate_n = xpa.xanalog.gn5
-.endc
-.include trim_search.spice
-
-.control
-* Pout, DE and phase over 20 drive periods after the trim has settled
-let window_start = 52n
-let window_stop = window_start + 20/fdrive
-let phase_arg = 2*pi*fdrive*time
-let out_re = v(sec)*cos(phase_arg)
-let out_im = v(sec)*sin(phase_arg)
-let drive_re = (v(rfin_p) - v(rfin_n))*cos(phase_arg)
-let drive_im = (v(rfin_p) - v(rfin_n))*sin(phase_arg)
-meas tran top_ore integ out_re from=$&window_start to=$&window_stop
-meas tran top_oim integ out_im from=$&window_start to=$&window_stop
-meas tran top_dre integ drive_re from=$&window_start to=$&window_stop
-meas tran top_dim integ drive_im from=$&window_start to=$&window_stop
-meas tran top_ipa avg i(vddpa) from=$&window_start to=$&window_stop
-meas tran top_idd avg i(vddd) from=$&window_start to=$&window_stop
-meas tran top_iref avg i(viref) from=$&window_start to=$&window_stop
-let span = window_stop - window_start
-let out_amplitude = 2/span*sqrt(top_ore^2 + top_oim^2)
-let pout_w = out_amplitude^2/(2*50)
-let pout_dbm = 10*log10(pout_w/1m)
-let de_pct = 100*pout_w/(-supply*top_ipa)
-let phase_deg = 180/pi*(ph(top_ore - j(top_oim)) - ph(top_dre - j(top_dim)))
-let phase_deg = phase_deg - 360*floor((phase_deg + 180)/360)
-* Driver and bias supply, with the reference pin's current at the supply
-let pdrv_mw = 1e3*supply*(top_iref - top_idd)
-print pout_dbm de_pct phase_deg trim_code pdrv_mw
-
-* drain waveforms for the datasheet's plot
-set wr_singlescale
-set wr_vecnames
-wrdata drains.dat v(drn_p) v(drn_n) v(xpa.xanalog.gp5) v(xpa.xanalog.gn5)
-.endc
+.include top_entry.spice
 .end

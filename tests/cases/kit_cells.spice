@@ -1,0 +1,8 @@
+* Port lines of three sky130_fd_sc_hd cells, as the kit's SPICE gives them
+.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X
+.ends
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+.ends
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI
++ LO
+.ends

@@ -34,7 +34,9 @@ The figures below come from one `.ci/run` on a clean clone of commit 040c67e on 
 is from the drawn core's extraction (`signoff extract`, its parallel fingers merged into
 multi-finger devices by `scripts/merge_fingers.py`, every capacitance kept), with the driver and
 the bias from their schematics with the kit's junction areas and the decoder in the loop through
-d_cosim. `signoff/core.toml` runs the same `top` bench around the same extracted core for its
+d_cosim. The rows drive_power, powerdown and the decoder's flow rows come from later runs of
+their benches alone (`signoff sim`), after the decoder went into `drive` and `pdown` as its
+kit cells. `signoff/core.toml` runs the same `top` bench around the same extracted core for its
 rows core_pout and core_de (13.89 dBm and 45.39 % at ss_hot), where it passes (SIGNOFF PASS).
 The envelope model is not built.
 
@@ -46,15 +48,26 @@ The envelope model is not built.
 | range | >= 20 dB | 32.9 dB | 34.3 dB | 35.3 dB | 32.3 dB | `steps` |
 | function (bad entries) | 0 | 0 | 0 | 0 | 0 | `steps` |
 | wake (longest of entries 63, 31, 0) | <= 150 ns | 44.4 ns | 42.2 ns | 42.2 ns | 43.3 ns | `wake` |
-| drive_power | <= 20 mW | 11.17 mW | | | | `drive` |
-| powerdown | <= 10 uA | | | | 0.46 uA | `pdown` |
+| drive_power | <= 20 mW | 11.19 mW | | | | `drive` |
+| powerdown | <= 10 uA | | | | 1.30 uA | `pdown` |
+| flow_violations | 0 | 0 | | | | `flow` |
+| flow_setup, flow_hold | >= 0 ns | 4.757 ns, 0.112 ns | | | | `flow` |
 | stress | >= 0 V | | | | -0.063 V (missed) | `stress` |
 | stress_steps, stress_trim | >= 0 V | | | | -0.078 V, -0.064 V (missed) | `stress_steps`, `stress_trim` |
 
 Notes on these figures:
 
-- drive_power and powerdown count the driver, the bias and the IREF pin. The decoder runs in
-  d_cosim and draws no supply current there, so it is not counted yet.
+- drive_power and powerdown count the driver, the bias, the IREF pin and the decoder, which
+  these two benches simulate as its 56 kit cells (synthesised by yosys, `make decoder`). The
+  decoder draws 10.9 uA (19 uW) at tt with the top entry held and the clock running, and
+  0.84 uA at ff_hot in power-down, where its clock gate holds the registers' clock low. Before,
+  under d_cosim, the two figures were 11.17 mW and 0.46 uA. The other benches keep d_cosim.
+- The decoder also goes through the stock OpenROAD flow for sky130hd (`flow/`, `make flow`, or
+  the bench `flow` in its own run folder): a 10 ns clock, the slow (ss, 100 C, 1.60 V) and fast
+  (ff, -40 C, 1.95 V) Liberty corners and 5 % derates, early and late. OpenSTA on the routed
+  netlist and its extraction finds the worst setup-side slack in a recovery check from EN and
+  the worst hold-side slack in a removal check from RST_N, both at the slow corner. The router
+  leaves no violation and the antenna check none.
 - The stress rows are missed by ordinary gate edges at 1.98 V, which pass the thin rating on a
   50 ps average: the driver's first stage (-0.063 V) and, during the entry steps, segment 0's
   gate net GN0, which reaches 2.06 V (-0.078 V). EN and the segment enables are sampled on the
@@ -117,7 +130,7 @@ each size written beside its device. `make core-layout` draws the core with Magi
 runs `top` at tt around it.
 `make table CORNERS="tt ss_cold ss_hot ff_hot"` sweeps every code at tt, checks the picked
 entries at the other corners and at four mismatch samples, and writes `rtl/amp_table.svh` and
-the steps bench's entries. `make wake` prints the time to lock, `make crossed` runs the short
+the steps bench's entries. `make flow` runs the decoder through ORFS in `build/flow`, `make wake` prints the time to lock, `make crossed` runs the short
 benches at the crossed corners, and `make xfmr-sweep` sweeps the transformer.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
@@ -161,11 +174,13 @@ transistor bench searches the trim first, inside its own transient.
 
 | Bench | Simulated | Time for one corner | Corners |
 |---|---|---|---|
-| `top`, `drive` | 75 ns at 5 ps | 161 to 186 s wall; `drive` 177 s | 4, and 1 |
+| `top` | 75 ns at 5 ps | 161 to 186 s wall | 4 |
+| `drive` | 75 ns at 5 ps, decoder as kit cells | 445 s of CPU (122 s under d_cosim) | 1 |
 | `postart` | 40 ns | 87 to 96 s wall | 4 |
 | `steps` | two parts of 455 and 495 ns at 10 ps, side by side | 540 to 750 s of CPU a part; 981 to 1272 s wall | 4 |
 | `wake` | three processes of 292, 292 and 222 ns at 10 ps, side by side | 211 to 436 s of CPU a process; 406 to 793 s wall | 4 |
-| `pdown` | 60 ns | 147 s wall | 1 |
+| `pdown` | 60 ns, decoder as kit cells | 343 s of CPU (86 s under d_cosim) | 1 |
+| `flow` | ORFS and OpenSTA on two cores | 117 s wall, 124 s of CPU | 1 |
 | `stress`, `stress_steps`, `stress_trim` | 150, 112 and 92 ns | 296, 182 and 153 s wall | 1 |
 | `top` in `signoff/core.toml` | 75 ns at 5 ps | 184 to 282 s wall | 4 |
 
@@ -179,3 +194,5 @@ machine that is about 95 minutes. A second clean-clone run, of 23af314 with noth
 same figures in 23.7 minutes and 169 core-minutes. The extracted core costs about what the schematic core did
 (`top` at tt in 113 s against about 90 s on a quiet machine) once its fingers are merged;
 unmerged it cost 637 to 1187 s a corner.
+The decoder's kit cells in `drive` and `pdown` and the bench `flow` came later and add about
+12 core-minutes to that (the sum of their single runs above; no whole run has been made since).
