@@ -118,6 +118,14 @@ plots:
 	$(SIM) top --corner tt > /dev/null
 	python3 scripts/plots.py drains entries
 
+# The envelope model at tt: the model bench's block runs, fit, 64-entry sweep and 64-QAM with and
+# without predistortion (about 8 minutes), then its plots
+.PHONY: evm
+evm: all
+	$(SIM) model --corner tt --samples 0 > build/evm.sim.txt
+	grep -h -E "^(evm_before_pct|evm_pct|mono_step_db|ampm_deg|model_err_db|k_min) = " build/signoff/beckonlock.sim.model/spec/model/tt/command.log
+	python3 scripts/plots.py evm
+
 # The wake at the top entry at tt for the datasheet (about 7 minutes of wall time)
 .PHONY: wake-plot datasheet
 wake-plot: all

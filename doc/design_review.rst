@@ -4,9 +4,10 @@ Design review findings
 The plan was reviewed against the specification before design work, and a second
 reading of the plan added R1 and R2. Each finding is listed with its failing case, its
 severity, the fix that went in and the test or run that covers it. Where a part is not
-built yet, the finding stands on the pending list (``signoff/pending``). Figures are from the
-schematic: those of the committed benches from one ``signoff run``, the others from block
-testbenches run during design.
+built yet, the finding stands on the pending list (``signoff/pending``). Figures of the
+committed benches come from one ``signoff run`` on the extracted core, with the driver and the
+bias from their schematics, and the model's from the envelope model fitted at each corner;
+the others are from block testbenches run during design.
 
 .. list-table::
    :header-rows: 1
@@ -29,8 +30,15 @@ testbenches run during design.
      - The envelope model summed bits fitted at small swing and added the oscillator current
        outside the drain clamp, so it could not match the transistors within 0.5 dB.
      - high
-     - Saturating unit I-V, one drain clamp, fit around the table's codes, soft limiter.
-     - Not built yet: the model and its bench are pending.
+     - ``model/pa_env.va``: each bit saturates at its units' cascode current, the array and the
+       PO share one drain clamp whose knee is the units' on-resistance, the PO follows the
+       envelope through V / sqrt(|V|^2 + Vmin^2), and the detuning grows with the units that are
+       on. The fit reads the array alone at every single bit and near the clamp, and the entries
+       on each side of every tail change (``scripts/model.py``).
+     - ``model`` at every corner: model_err_db at eight other entries (the top, the middle
+       entries at tails 11, 10 and 01, and four at tail 00); its model sweep starts with EN low
+       and fails on any envelope there. ``tests/test_envelope.py`` holds the Verilog-A model to
+       the Python equations.
    * - F3
      - A tail mirrored from a fixed reference keeps its current over corners while the
        array's falls to 0.64 of tt at ss_hot, so K and the table's order break away from tt.
@@ -38,8 +46,9 @@ testbenches run during design.
      - VTAIL comes from a replica switch unit in ``bias`` (tail 0.60 of tt at ss_hot and 1.25
        at ff_hot in the block run). ``make table`` keeps K >= 1 and the order at every corner
        it is given.
-     - ``steps`` (entries around every tail change) at every corner. The table was built from
-       tt block runs only, and k_table waits for the model bench.
+     - ``steps`` (entries around every tail change) at every corner; k_table from the ``model``
+       bench's block runs at every corner. ``make table`` picked the present table from block
+       runs at all four corners and four mismatch samples (``runs/make_table.txt``).
    * - F4
      - A series MIM pair's midpoint follows the drains' even mode, so a grounded midpoint
        puts 5.1 V on each half at 1.98 V, and an off trim switch sees about 5 V.
@@ -52,8 +61,10 @@ testbenches run during design.
        28 to 45 uA at ff in power-down.
      - high
      - The decoder's clock is gated by en through the kit's clock-gate cell, and its outputs
-       clear with en.
-     - The synthesised decoder is not in ``drive`` and ``pdown`` yet: pending.
+       clear with en. ``drive`` and ``pdown`` simulate its yosys netlist of kit cells (56 cells,
+       ``make decoder``), so its supply current counts.
+     - ``pdown`` at ff_hot with CLK running and ``drive`` at tt, both with the cells; the
+       ``logic`` bench counts any gated-clock edge or register load while en is low as a failure.
    * - F6
      - Gating only the first stage makes the keepers fight; a stopped drive with EN high
        leaves one side's switches on across half the primary.
@@ -70,8 +81,12 @@ testbenches run during design.
    * - F8
      - Fresh runs for every code and trim step put CI over its CPU budget.
      - medium
-     - Trim and code sweeps step inside one transient per process (``stop`` and ``alter``).
-     - The CPU time of each bench, in the README.
+     - Trim and code sweeps step inside one transient per process (``stop`` and ``alter``). The
+       model's block runs are one transient per corner and sample, and a mismatch sample runs
+       only the slots that its fit reads. Every run uses KLU, which gives the sparse solver's
+       figures in three quarters of its time. The model's planted fault is aimed at
+       monotonic_mismatch, whose four sample runs are the model bench's shortest.
+     - The CPU time of each bench and of the whole ``.ci/run``, in the README.
    * - F9
      - The range relation treated the lowest entry as a conductance.
      - medium
