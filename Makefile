@@ -78,7 +78,16 @@ SIM := signoff sim signoff/beckonlock.toml
 
 .PHONY: all table typ wake test plots
 
-all: netlist rtl decoder core-layout extracted
+all: packages netlist rtl decoder core-layout extracted
+
+# The Python packages that the scripts import, once for each change of requirements.txt
+.PHONY: packages
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # Every code and tail level at tt, then the table's entries checked and repaired at the
 # other corners and at SAMPLES mismatch samples at tt; JOBS block runs at once
@@ -97,12 +106,13 @@ wake: all
 	$(SIM) wake --corner tt | grep -E 't_lock'
 
 # Both configurations side by side where there are cores for it: the core's needs only its
-# four extracted top runs, its DRC, LVS and fault. Each keeps its own report and exit status.
+# four extracted top runs, its DRC, LVS and fault, and ends in a few minutes, so the main one
+# takes every core. Each keeps its own report and exit status.
 test: all
 	python3 -m pytest -q tests
 	@cores=$$(nproc); mkdir -p build; \
 	if [ $$cores -ge 6 ]; then \
-	    signoff run -j $$((cores - 2)) signoff/beckonlock.toml > build/beckonlock.signoff.txt 2>&1 & pid=$$!; \
+	    signoff run -j $$cores signoff/beckonlock.toml > build/beckonlock.signoff.txt 2>&1 & pid=$$!; \
 	    signoff run -j 2 signoff/core.toml > build/core.signoff.txt 2>&1; core=$$?; \
 	    wait $$pid; main=$$?; \
 	else \

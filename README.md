@@ -12,7 +12,8 @@ their gates), and its gate bias comes from a replica device at full-tail density
 sets its current. The decoder's table keeps the array's current at least equal to the tail's at
 every entry (K >= 1), so both parts scale with the code and the oscillator follows the drive. A
 static 3-bit trim centres the tank. The core is drawn (`make core-layout`), and every row is
-judged on its extraction.
+judged on its extraction. A Verilog-A model of the PA's complex envelope, fitted to block runs at
+each corner, carries the rows that need all 64 entries or a 64-QAM stream.
 
 ```
  REQ[5:0] CLK RST_N EN
@@ -29,18 +30,18 @@ judged on its extraction.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 040c67e on this machine
-(both `signoff run`s, as `make test` starts them; 27.0 minutes on eight cores). Every figure
-is from the drawn core's extraction (`signoff extract`, its parallel fingers merged into
-multi-finger devices by `scripts/merge_fingers.py`, every capacitance kept), with the driver and
-the bias from their schematics with the kit's junction areas and the decoder in the loop through
-d_cosim. The rows drive_power, powerdown and the decoder's flow rows come from later runs of
-their benches alone (`signoff sim`), after the decoder went into `drive` and `pdown` as its
-kit cells. `signoff/core.toml` runs the same `top` bench around the same extracted core for its
-rows core_pout and core_de (13.89 dBm and 45.39 % at ss_hot), where it passes (SIGNOFF PASS).
-The envelope model is not built.
+The figures below come from one `.ci/run` on a clean clone of commit 79bfb65 on this machine
+(both `signoff run`s, as `make test` starts them). Every transistor figure is from the drawn
+core's extraction (`signoff extract`, its parallel fingers merged into multi-finger devices by
+`scripts/merge_fingers.py`, every capacitance kept), with the driver and the bias from their
+schematics with the kit's junction areas. The decoder runs through d_cosim, except in `drive`
+and `pdown`, which simulate its 56 kit cells. The model rows come from the envelope model
+fitted at the same corner. `signoff/core.toml` runs the same `top` bench around the same
+extracted core for its rows core_pout and core_de (13.89 dBm and 45.39 % at ss_hot), where it
+passes (SIGNOFF PASS). The main configuration ends SIGNOFF OPEN: the three stress rows are
+missed and stand in `signoff/pending`.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | pout_top, pout_typ | >= 12 dBm; 14 to 16 dBm at tt | 15.95 dBm | 14.67 dBm | 13.89 dBm | 16.83 dBm | `top` |
 | de_top (stretch 45 % at tt) | >= 30 % | 52.5 % | 50.7 % | 45.4 % | 49.7 % | `top` |
@@ -49,173 +50,131 @@ The envelope model is not built.
 | function (bad entries) | 0 | 0 | 0 | 0 | 0 | `steps` |
 | wake (longest of entries 63, 31, 0) | <= 150 ns | 44.4 ns | 42.2 ns | 42.2 ns | 43.3 ns | `wake` |
 | drive_power | <= 20 mW | 11.19 mW | | | | `drive` |
-| powerdown | <= 10 uA | | | | 1.30 uA | `pdown` |
+| powerdown | <= 10 uA | | | | 1.34 uA | `pdown` |
+| k_table | >= 1 | 3.33 | 5.45 | 4.47 | 2.66 | `model`, block runs |
+| model_match | <= 0.5 dB | 0.28 dB | 0.15 dB | 0.14 dB | 0.36 dB | `model` |
+| monotonic | >= 0 dB | 0.038 dB | 0.020 dB | 0.058 dB | 0.031 dB | `model` |
+| monotonic_mismatch (4 samples at tt) | >= 0 dB | 0.037 to 0.038 dB | | | | `model` |
+| evm | <= 4 % | 0.66 % | 0.52 % | 0.64 % | | `model` |
+| ampm_stretch (stretch) | <= 15 deg | 29.8 deg | 35.5 deg | 34.4 deg | 31.8 deg | `model` |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | `logic` |
 | flow_violations | 0 | 0 | | | | `flow` |
 | flow_setup, flow_hold | >= 0 ns | 4.757 ns, 0.112 ns | | | | `flow` |
 | stress | >= 0 V | | | | -0.063 V (missed) | `stress` |
 | stress_steps, stress_trim | >= 0 V | | | | -0.078 V, -0.064 V (missed) | `stress_steps`, `stress_trim` |
 
+The four planted faults are caught: a dropped via in the core's layout (LVS, `signoff/core.toml`),
+the bias's NREF clamp left out (powerdown), two segment enables crossed at the driver
+(monotonic_mismatch, -9 dB at entry 15 when it was tried on its own) and two table entries
+swapped (logic_bench).
+
 Notes on these figures:
 
-- drive_power and powerdown count the driver, the bias, the IREF pin and the decoder, which
-  these two benches simulate as its 56 kit cells (synthesised by yosys, `make decoder`). The
-  decoder draws 10.9 uA (19 uW) at tt with the top entry held and the clock running, and
-  0.84 uA at ff_hot in power-down, where its clock gate holds the registers' clock low. Before,
-  under d_cosim, the two figures were 11.17 mW and 0.46 uA. The other benches keep d_cosim.
-- The decoder also goes through the stock OpenROAD flow for sky130hd (`flow/`, `make flow`, or
-  the bench `flow` in its own run folder): a 10 ns clock, the slow (ss, 100 C, 1.60 V) and fast
-  (ff, -40 C, 1.95 V) Liberty corners and 5 % derates, early and late. OpenSTA on the routed
-  netlist and its extraction finds the worst setup-side slack in a recovery check from EN and
-  the worst hold-side slack in a removal check from RST_N, both at the slow corner. The router
-  leaves no violation and the antenna check none.
+- drive_power and powerdown count the driver, the bias, the IREF pin and the decoder as its kit
+  cells (yosys, `make decoder`). The decoder draws 10.9 uA at tt with the top entry held and
+  the clock running, and 0.84 uA at ff_hot in power-down, where its clock gate holds the
+  registers' clock low (runs of `drive` and `pdown` alone, with the sparse solver).
+- The decoder goes through the stock OpenROAD flow for sky130hd (`flow/`, `make flow`, or the
+  bench `flow` in its own run folder) at a 10 ns clock, the slow (ss, 100 C, 1.60 V) and fast
+  (ff, -40 C, 1.95 V) Liberty corners and 5 % derates. The worst setup-side slack is a recovery
+  check from EN and the worst hold-side slack a removal check from RST_N, both at the slow corner.
 - The stress rows are missed by ordinary gate edges at 1.98 V, which pass the thin rating on a
   50 ps average: the driver's first stage (-0.063 V) and, during the entry steps, segment 0's
   gate net GN0, which reaches 2.06 V (-0.078 V). EN and the segment enables are sampled on the
   drive's own edge, so EN switching no longer sets the figure. The 41 attempts are recorded in
   `runs/stress_attempts.md`.
+- AM-PM across the 64 entries before predistortion is 30 to 36 degrees, twice the stretch aim.
+  It comes from the segments' own delays at low entries (a block run of a mismatch sample at tt
+  read 68 deg at code 1 and 88 to 89 deg at codes 8 and 16) and from the detuning that the
+  switches' capacitance adds, and the predistortion removes it (EVM 15.5 % before and 0.66 %
+  after at tt).
 - The table was picked on this core from block runs at all four corners and four mismatch
   samples at tt (`make table`, `runs/make_table.txt`, `runs/table.csv`). The tail level rises at
   entries 42, 45 and 59. `steps` steps the table from the top down; a step up where the tail
-  level rises settles more slowly (see `make typ` below).
+  level rises settles more slowly (`typ_tail_rise` in `signoff/pending`).
 - The power oscillator starts on its own at every corner (`postart`, code 0, full tail). At
   seven crossed corners it was shown on the schematic core before the VOSCG branch was widened
-  (`runs/crossed_corners.md`, `make crossed`). Its loop gain at the balanced point is 2.2 at
-  ss_cold (gm 28.7 mS, 0.67 of the opposite drain on each gate, 234 ohm across the drains at the
-  time of that run).
-- The wake figure fell from 73.3 ns to 42 to 44 ns when VOSCG's branch was made four times
-  wider, so that it recharges the PO's coupling MIMs and gates quickly after each enable
-  (`runs/wake_settling.md`).
-- The transformer was swept at tt (`make xfmr-sweep`, `runs/xfmr_sweep.txt`): 0.6 of the first
-  impedance level (3.78 nH a primary half), 2.0:1 and a 41 um secondary MIM, which present
-  203 ohm across the drains at 69.3 % passive efficiency.
+  (`runs/crossed_corners.md`, `make crossed`).
 
-## Curves
+## Envelope model
 
-The drains at the top entry are the ICD's half sines, peaking at 4.92 V at tt (extracted core,
-`make plots` after the clean-clone run, `top` at tt):
+`model/pa_env.va` (OpenVAF) integrates the tank's complex envelope, tau dV/dt = I - (1 - j d) V.
+Each bit of the array drives its own current and phase while its units' cascodes saturate, the
+power oscillator's current follows the envelope through V / sqrt(|V|^2 + Vmin^2) at the tail
+level's own gain and phase, and both pass through one drain clamp, c = h / sqrt(h^2 + Vknee^2)
+with h = Vclamp - |V|, so the swing never exceeds Vclamp. The detuning d grows with the units
+that are on and is zero at the top code, where the trim centres the tank. Its inputs are the
+8-bit word, the drive phase and EN, and its outputs I and Q.
 
-![Drains at the top entry](doc/drains_top.png)
+The `model` bench (`scripts/model.py`) runs one transient of the PA with A and T driven directly
+at each corner and sample: the trim, the entries on each side of every tail change and the
+compared entries, the PO alone at each tail level (for K), and the array alone at every single
+bit, near the clamp and at every code that K needs. It fits the model to those runs
+(`scripts/envelope.py`), holding the rise across each tail change, and runs it behind the
+decoder in d_cosim: the 64 entries from a start with EN low, then 512 seeded 64-QAM symbols at
+5 MSym/s with a raised-cosine pulse (roll-off 0.35), without and with a static AM-AM and AM-PM
+lookup from that sweep. `make evm` runs it at tt and draws the curves in the datasheet.
 
-The wake at the top entry at tt (extracted core, `make wake-plot`, the top entry's part of a
-`wake` run at tt). After 40 ns of power-down, EN rises and the output is within 1 dB and 5
-degrees of its settled value after 37.8 ns. The lower panel shows VCASC, VTAIL and VOSCG, which
-start from where the power-down left them. The longest of the three entries at tt is 44.4 ns
-(entry 31).
+## Datasheet
 
-![Wake at the top entry](doc/wake.png)
-
-Output power, drain efficiency and phase of all 64 entries at tt (extracted core, `make typ`, `runs/typ_tt.txt`,
-42 minutes of wall time beside the CI run). It counts up through the entries at 20 ns a slot
-and reads each 9 ns after its load. At the three entries where the tail level rises (42, 45 and
-59) the output has not yet settled there: the array shrinks at once, the new tail units'
-current comes up over about 20 ns (their gates charge through small pass pfets and pull VTAIL
-down; `doc/failures.md`), and the output dips by about 0.27 dB meanwhile, so those
-entries read 0.01 to 0.15 dB below the entry before (`typ_tail_rise` in `signoff/pending`).
-Stepped down, as `steps` does, every entry rises above the next lower one at all four corners.
-
-![All entries at tt](doc/typ_entries.png)
-
-The drawn core, 0.058 mm^2: the two switch arrays in a common-centroid interleave mirrored about
-the axis, the oscillator pair in its isolated p-well on the axis with the tail units and their
-gate switches below, and the MIM and trim row above (`make core-layout`, drawn by
-`scripts/core_layout_png.py`):
-
-![The drawn core](doc/core_layout.png)
+`doc/datasheet.md` (`make datasheet`, from the reports of the run above) holds the pins, the
+conditions of use, every row at every corner with its limit, margin and source, the amplitude
+table and the curves: output power, efficiency and phase against entry, the drains at the top
+entry, a wake transient, AM-AM and AM-PM before and after predistortion, the 64-QAM
+constellation and spectrum, and the core's layout.
 
 ## Use
 
-Three commands cover the work:
+Two commands cover the work, each with its own set-up (the Python packages of
+`requirements.txt` included):
 
 ```
-make typ        # all 64 entries at tt: output power, drain efficiency and phase
-make test       # netlists, decoder, core layout, pytest, then signoff run on both configurations
-make datasheet  # doc/datasheet.md from the last signoff run's reports, signoff/pending and runs/
+make typ     # all 64 entries at tt: output power, drain efficiency and phase
+make test    # netlists, decoder, core layout, pytest, then signoff run on both configurations
 ```
 
 The schematics in `xschem/` are the sources of the three leaf blocks, with the reason for
 each size written beside its device. `make core-layout` draws the core with Magic
 (`layout/pa_core.tcl`), `make extracted` extracts it and merges its fingers
 (`build/extracted/pa_core_merged.spice`, which both configurations simulate), and `make pex`
-runs `top` at tt around it.
-`make table CORNERS="tt ss_cold ss_hot ff_hot"` sweeps every code at tt, checks the picked
-entries at the other corners and at four mismatch samples, and writes `rtl/amp_table.svh` and
-the steps bench's entries. `make flow` runs the decoder through ORFS in `build/flow`, `make wake` prints the time to lock and `make wake-plot` draws
-`doc/wake.png` from the same run. `make crossed` runs the short
-benches at the crossed corners, and `make xfmr-sweep` sweeps the transformer.
+runs `top` at tt around it. `make table CORNERS="tt ss_cold ss_hot ff_hot"` sweeps every code
+at tt, checks the picked entries at the other corners and at four mismatch samples, and writes
+`rtl/amp_table.svh` and the steps bench's entries. `make evm` runs the model at tt, `make logic`
+the decoder's testbenches, `make flow` the decoder through ORFS in `build/flow`, `make wake`
+prints the time to lock and `make wake-plot` draws `doc/wake.png`, `make datasheet` writes the
+datasheet, `make crossed` runs the short benches at the crossed corners, and `make xfmr-sweep`
+sweeps the transformer.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
-ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`.
-Only a run whose last line reads SIGNOFF PASS is signed off. Until then a run ends SIGNOFF
-OPEN, with every open item listed in `signoff/pending`.
-
-## Pins
-
-| Pin | Direction | Function |
-|---|---|---|
-| RFIN_P, RFIN_N | in | complementary 0-to-VDDD drive at 900 MHz; phase rides on it |
-| REQ5..REQ0 | in | amplitude request, loaded on the rising edge of CLK |
-| CLK | in | decoder clock, 100 MHz |
-| RST_N | in | decoder reset, active low |
-| EN | in | enable; low is power-down |
-| TRIM2..TRIM0 | in | static tank trim, 1.8 % of f0 a step |
-| IREF | in | 100 uA reference current into the pin |
-| DRN_P, DRN_N | out | drains, to the transformer's primary |
-| VDDPA | supply | PA supply, fed to the transformer's centre tap |
-| VDDD | supply | driver, decoder and bias supply |
-| VSS | ground | |
-
-Conditions of use:
-
-- The drive must run whenever EN is high. A stopped drive leaves one side's switches on across
-  half the primary (about 100 mA).
-- IREF may stay on in power-down. The bias then blocks the pin, which rises to the source's
-  compliance limit, and the next enable starts from there. The pin sits at about 0.8 V when
-  enabled, so the source needs about 1 V of compliance below VDDD at 1.62 V.
-- The trim is static. Each bench searches it first, at the top entry, in three steps. Its
-  three bits span the tank at the four signed-off corners, but not the capacitor corners
-  crossed with the opposite process (`runs/crossed_corners.md`).
+ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. Only a run whose
+last line reads SIGNOFF PASS is signed off. Until then a run ends SIGNOFF OPEN, with every open
+item listed in `signoff/pending`.
 
 ## Benches and CPU time
 
 Each bench is a plain ngspice deck in `benches/`, or a command that runs such decks in parts
-(`steps`, `wake`), run by `signoff` at its row's corners with the blocks as listed cells. The
-measurement scripts in `scripts/` read the waveform files that the decks write. Every
-transistor bench searches the trim first, inside its own transient.
+(`steps`, `wake`) or runs its block runs and then its own decks (`model`), run by `signoff` at
+its row's corners with the blocks as listed cells. The measurement scripts in `scripts/` read
+the waveform files that the decks write. Every transistor bench searches the trim first, inside
+its own transient, and every run uses the KLU solver, which gave the sparse solver's figures for
+`top` at tt in three quarters of its time.
 
-| Bench | Simulated | Time for one corner | Corners |
+| Bench | Simulated | Time for one corner in that run | Corners |
 |---|---|---|---|
-| `top` | 75 ns at 5 ps | 161 to 186 s wall | 4 |
-| `drive` | 75 ns at 5 ps, decoder as kit cells | 445 s of CPU (122 s under d_cosim) | 1 |
-| `postart` | 40 ns | 87 to 96 s wall | 4 |
-| `steps` | two parts of 455 and 495 ns at 10 ps, side by side | 540 to 750 s of CPU a part; 981 to 1272 s wall | 4 |
-| `wake` | three processes of 292, 292 and 222 ns at 10 ps, side by side | 211 to 436 s of CPU a process; 406 to 793 s wall | 4 |
-| `pdown` | 60 ns, decoder as kit cells | 343 s of CPU (86 s under d_cosim) | 1 |
-| `flow` | ORFS and OpenSTA on two cores | 117 s wall, 124 s of CPU | 1 |
-| `stress`, `stress_steps`, `stress_trim` | 150, 112 and 92 ns | 296, 182 and 153 s wall | 1 |
-| `top` in `signoff/core.toml` | 75 ns at 5 ps | 184 to 282 s wall | 4 |
+| `top` | 75 ns at 5 ps | 134 to 147 s wall | 4 |
+| `drive` | 75 ns at 5 ps, decoder as kit cells | 411 s wall | 1 |
+| `postart` | 40 ns | 40 to 56 s wall | 4 |
+| `steps` | two parts of 455 and 495 ns at 10 ps, side by side | 345 to 540 s of CPU a part | 4 |
+| `wake` | three processes of 292, 292 and 222 ns at 10 ps, side by side | 159 to 298 s of CPU a process (tt) | 4 |
+| `model` | block runs of 470 ns at 10 ps (216 ns for a mismatch sample), then the model | 316 to 382 s of CPU for the block runs (149 to 177 s a sample) | 4, and 4 samples |
+| `pdown` | 60 ns, decoder as kit cells | 306 s wall | 1 |
+| `logic` | two Icarus testbenches | about 2 s | 1 |
+| `flow` | ORFS and OpenSTA on two cores | about 2 minutes wall | 1 |
+| `stress`, `stress_steps`, `stress_trim` | 150, 112 and 92 ns | 194, 108 and 94 s wall | 1 |
 
-The wall times are those of single-threaded ngspice runs in that `.ci/run`, where the command
-benches' parts took the machine to about 14 processes on eight cores (with `make typ` running
-beside it), so a run's CPU time is about half its wall time; `steps` and `wake` print their
-parts' CPU time. The beckonlock run's spec group took 1552 s and the core's 487 s. The whole
-`.ci/run` took 27.0 minutes on eight cores and 183 core-minutes (user and system time of the
-run's processes), within the 30 minutes and about 200 core-minutes planned; on a two-core
-machine that is about 95 minutes. A second clean-clone run, of 23af314 with nothing beside it, gave the
-same figures in 23.7 minutes and 169 core-minutes. The extracted core costs about what the schematic core did
-(`top` at tt in 113 s against about 90 s on a quiet machine) once its fingers are merged;
-unmerged it cost 637 to 1187 s a corner.
-
-The decoder's `logic` bench is a command bench with no corners (`scripts/logic.py`, run alone
-by `make logic`). It compiles and runs two Icarus testbenches in `rtl/tb/`: a self-checking
-testbench against a reference model that reads `runs/table.csv`, which prints `failures`, and a
-reset test from unknown registers, which prints `reset_unknowns`. Both were 0 in
-`signoff sim signoff/beckonlock.toml logic --corner tt`, which took 1.7 s of CPU, and its
-planted fault (`tests/faults/swapped_table_entries.patch`) gave 33 failures in 5 s of CPU.
-These figures come from runs on their own, not from the `.ci/run` above.
-The planted bias fault (`tests/faults/missing_nref_clamp.patch`, a [[fault]] of
-`signoff/beckonlock.toml`) reruns `pdown` at ff_hot on a patched copy after `make netlist`. It
-has not been timed inside a whole CI run. Run on its own, beside other work on the machine, it
-took 139 s wall, and the same patched bench took 104 s of CPU, so CI grows by about 2
-core-minutes.
-The decoder's kit cells in `drive` and `pdown` and the bench `flow` came later and add about
-12 core-minutes to that (the sum of their single runs above; no whole run has been made since).
+The beckonlock run's spec group took 1499 s and its three faults 309 s; the core's spec group
+took 315 s. The whole `.ci/run` took 31.5 minutes on eight cores and 195 core-minutes (user and
+system time of the run's processes), past the 30 minutes planned. In that run the main
+configuration had six of the eight cores, and two stood idle once the core's configuration had
+ended after about seven minutes; `make test` now gives it every core.
