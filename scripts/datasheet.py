@@ -21,6 +21,8 @@ TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "
 # driver and the bias from their schematics.
 SOURCES = {"model": "envelope model", "logic": "RTL in Icarus", "flow": "routed decoder"}
 TRANSISTORS = "extracted core"
+# Figures of the model bench that come from its block runs of the transistors, not from the model
+FIGURE_SOURCES = {"model.k_min": "block runs, extracted core"}
 
 # CURVES
 # (file, title, source, what makes it, pending row that stands in while it is not drawn yet)
@@ -33,9 +35,9 @@ FIGURES = [
      TRANSISTORS, "the top entry's part of a `wake` run at tt, drawn by `make wake-plot`", None),
     ("evm_amam_ampm.png", "AM-AM and AM-PM before and after predistortion at tt",
      SOURCES["model"], "`make evm`", "model"),
-    ("evm_constellation.png", "64-QAM constellation after predistortion at tt",
+    ("evm_constellation.png", "64-QAM constellation before and after predistortion at tt",
      SOURCES["model"], "`make evm`", "model"),
-    ("evm_spectrum.png", "64-QAM output spectrum at tt",
+    ("evm_spectrum.png", "64-QAM output spectrum before and after predistortion at tt",
      SOURCES["model"], "`make evm`", "model"),
     ("core_layout.png", "Layout of the drawn core, pa_core",
      "layout", "`make core-layout`, drawn by `scripts/core_layout_png.py`", None),
@@ -79,6 +81,8 @@ def configuration(path):
 
 
 def source(row, benches):
+    if row["figure"] in FIGURE_SOURCES:
+        return FIGURE_SOURCES[row["figure"]]
     bench = row["figure"].rpartition(".")[0]
     if bench in SOURCES:
         return SOURCES[bench]

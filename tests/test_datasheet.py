@@ -188,3 +188,9 @@ def test_datasheet_names_its_run(tmp_path):
 def test_stretch_limit_is_marked():
     assert datasheet.limit_text({"min": 45, "unit": "%", "stretch": True}) == "at least 45 % (stretch)"
     assert datasheet.limit_text({"max": 0}) == "at most 0"
+
+
+def test_k_table_comes_from_the_block_runs_not_the_model():
+    row = {"name": "k_table", "figure": "model.k_min", "min": 1}
+    assert datasheet.source(row, {"model"}) == "block runs, extracted core"
+    assert datasheet.source({"name": "evm", "figure": "model.evm_pct", "max": 4}, {"model"}) == "envelope model"

@@ -65,83 +65,96 @@ part of the IP.
   three bits span the tank at the four signed-off corners, but not the capacitor corners crossed
   with the opposite process.
 
+## Envelope model
+
+The rows that need all 64 entries or a 64-QAM stream are judged on a Verilog-A model of the PA's
+complex envelope (model/pa_env.va), fitted at each corner and mismatch sample to block runs of
+the transistor circuit in one transient. Each bit of the array drives its own current and phase
+until its cascodes saturate, the oscillator adds a current in phase with the envelope at its tail
+level's gain, and both share one drain clamp at the full swing. The tank's detuning grows with
+the switches that are on. The model takes the 8-bit word, the drive phase and EN, and gives I and
+Q. model_match holds it to the transistors at eight entries that the fit does not read.
+
 ## Specification
 
-The figures below come from the signoff reports in `build/signoff/beckonlock.sim.top/spec`, `build/signoff/beckonlock.sim.postart/spec`, `build/signoff/beckonlock.sim.wake/spec`, `build/signoff/beckonlock.sim.pdown/spec`, `build/signoff/core.sim.top/spec`, written on 2026-12-21 02:06 UTC on commit 1df4886, with the changes of 35bf2e4 not yet committed. Each row is given at each of its corners, with its margin to the nearer limit (negative where the row is missed) and signoff's status.
+The figures below come from the signoff reports in `build/signoff/beckonlock/spec`, `build/signoff/core/spec`, written on 2026-12-21 03:04 UTC on commit 79bfb65. Each row is given at each of its corners, with its margin to the nearer limit (negative where the row is missed) and signoff's status.
 
 The source of a row is its testbench. Every transistor testbench simulates the drawn core from its extraction (extracted core), with the driver and the bias from their schematics and the decoder in the loop through d_cosim, so signoff's status for such a row ends in 'on the schematic'. The `model` rows come from the envelope model, `logic` from the RTL in Icarus and `flow` from the routed decoder.
 
 | Row | Corner | Value | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|
 | pout_top | tt | 15.95 dBm | at least 12 dBm | 3.955 dBm | extracted core | met on the schematic |
-| pout_top | ss_cold | no value | at least 12 dBm | | extracted core | not run at this corner |
-| pout_top | ss_hot | no value | at least 12 dBm | | extracted core | not run at this corner |
-| pout_top | ff_hot | no value | at least 12 dBm | | extracted core | not run at this corner |
+| pout_top | ss_cold | 14.67 dBm | at least 12 dBm | 2.673 dBm | extracted core | met on the schematic |
+| pout_top | ss_hot | 13.89 dBm | at least 12 dBm | 1.887 dBm | extracted core | met on the schematic |
+| pout_top | ff_hot | 16.83 dBm | at least 12 dBm | 4.826 dBm | extracted core | met on the schematic |
 | de_top | tt | 52.49 % | at least 30 % | 22.49 % | extracted core | met on the schematic |
-| de_top | ss_cold | no value | at least 30 % | | extracted core | not run at this corner |
-| de_top | ss_hot | no value | at least 30 % | | extracted core | not run at this corner |
-| de_top | ff_hot | no value | at least 30 % | | extracted core | not run at this corner |
+| de_top | ss_cold | 50.65 % | at least 30 % | 20.65 % | extracted core | met on the schematic |
+| de_top | ss_hot | 45.36 % | at least 30 % | 15.36 % | extracted core | met on the schematic |
+| de_top | ff_hot | 49.75 % | at least 30 % | 19.75 % | extracted core | met on the schematic |
 | pout_typ | tt | 15.95 dBm | at least 14, at most 16 dBm | 0.04536 dBm | extracted core | met on the schematic |
-| function | tt | no value | at most 0 | | extracted core | not in the report |
-| function | ss_cold | no value | at most 0 | | extracted core | not in the report |
-| function | ss_hot | no value | at most 0 | | extracted core | not in the report |
-| function | ff_hot | no value | at most 0 | | extracted core | not in the report |
+| function | tt | 0 | at most 0 | 0 | extracted core | met on the schematic |
+| function | ss_cold | 0 | at most 0 | 0 | extracted core | met on the schematic |
+| function | ss_hot | 0 | at most 0 | 0 | extracted core | met on the schematic |
+| function | ff_hot | 0 | at most 0 | 0 | extracted core | met on the schematic |
 | po_start | tt | 1.513 V | at least 0.5 V | 1.013 V | extracted core | met on the schematic |
-| po_start | ss_cold | no value | at least 0.5 V | | extracted core | not run at this corner |
-| po_start | ss_hot | no value | at least 0.5 V | | extracted core | not run at this corner |
-| po_start | ff_hot | no value | at least 0.5 V | | extracted core | not run at this corner |
-| range | tt | no value | at least 20 dB | | extracted core | not in the report |
-| range | ss_cold | no value | at least 20 dB | | extracted core | not in the report |
-| range | ss_hot | no value | at least 20 dB | | extracted core | not in the report |
-| range | ff_hot | no value | at least 20 dB | | extracted core | not in the report |
-| k_table | tt | no value | at least 1 | | envelope model | pending (open rows) |
-| k_table | ss_cold | no value | at least 1 | | envelope model | pending (open rows) |
-| k_table | ss_hot | no value | at least 1 | | envelope model | pending (open rows) |
-| k_table | ff_hot | no value | at least 1 | | envelope model | pending (open rows) |
-| monotonic | tt | no value | at least 0 dB | | envelope model | pending (open rows) |
-| monotonic | ss_cold | no value | at least 0 dB | | envelope model | pending (open rows) |
-| monotonic | ss_hot | no value | at least 0 dB | | envelope model | pending (open rows) |
-| monotonic | ff_hot | no value | at least 0 dB | | envelope model | pending (open rows) |
-| monotonic_mismatch | tt | no value | at least 0 dB | | envelope model | pending (open rows) |
+| po_start | ss_cold | 0.7648 V | at least 0.5 V | 0.2648 V | extracted core | met on the schematic |
+| po_start | ss_hot | 0.722 V | at least 0.5 V | 0.222 V | extracted core | met on the schematic |
+| po_start | ff_hot | 2.124 V | at least 0.5 V | 1.624 V | extracted core | met on the schematic |
+| range | tt | 32.85 dB | at least 20 dB | 12.85 dB | extracted core | met on the schematic |
+| range | ss_cold | 34.3 dB | at least 20 dB | 14.3 dB | extracted core | met on the schematic |
+| range | ss_hot | 35.32 dB | at least 20 dB | 15.32 dB | extracted core | met on the schematic |
+| range | ff_hot | 32.29 dB | at least 20 dB | 12.29 dB | extracted core | met on the schematic |
+| k_table | tt | 3.333 | at least 1 | 2.333 | block runs, extracted core | met on the schematic |
+| k_table | ss_cold | 5.454 | at least 1 | 4.454 | block runs, extracted core | met on the schematic |
+| k_table | ss_hot | 4.468 | at least 1 | 3.468 | block runs, extracted core | met on the schematic |
+| k_table | ff_hot | 2.657 | at least 1 | 1.657 | block runs, extracted core | met on the schematic |
+| monotonic | tt | 0.0378 dB | at least 0 dB | 0.0378 dB | envelope model | met on the schematic |
+| monotonic | ss_cold | 0.02 dB | at least 0 dB | 0.02 dB | envelope model | met on the schematic |
+| monotonic | ss_hot | 0.0575 dB | at least 0 dB | 0.0575 dB | envelope model | met on the schematic |
+| monotonic | ff_hot | 0.0314 dB | at least 0 dB | 0.0314 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 1 | 0.037 dB | at least 0 dB | 0.037 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 2 | 0.0374 dB | at least 0 dB | 0.0374 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 3 | 0.0377 dB | at least 0 dB | 0.0377 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 4 | 0.0378 dB | at least 0 dB | 0.0378 dB | envelope model | met on the schematic |
 | wake | tt | 44.44 ns | at most 150 ns | 105.6 ns | extracted core | met on the schematic |
-| wake | ss_cold | no value | at most 150 ns | | extracted core | not run at this corner |
-| wake | ss_hot | no value | at most 150 ns | | extracted core | not run at this corner |
-| wake | ff_hot | no value | at most 150 ns | | extracted core | not run at this corner |
-| drive_power | tt | no value | at most 20 mW | | extracted core | not in the report |
-| powerdown | ff_hot | 0.4579 uA | at most 10 uA | 9.542 uA | extracted core | met on the schematic |
-| evm | tt | no value | at most 4 % | | envelope model | pending (open rows) |
-| evm | ss_cold | no value | at most 4 % | | envelope model | pending (open rows) |
-| evm | ss_hot | no value | at most 4 % | | envelope model | pending (open rows) |
-| model_match | tt | no value | at most 0.5 dB | | envelope model | pending (open rows) |
-| model_match | ss_cold | no value | at most 0.5 dB | | envelope model | pending (open rows) |
-| model_match | ss_hot | no value | at most 0.5 dB | | envelope model | pending (open rows) |
-| model_match | ff_hot | no value | at most 0.5 dB | | envelope model | pending (open rows) |
-| stress | ff_hot | no value | at least 0 V | | extracted core | pending (open rows) |
-| logic_bench | tt | no value | at most 0 | | RTL in Icarus | pending (open rows) |
-| logic_reset | tt | no value | at most 0 | | RTL in Icarus | pending (open rows) |
-| flow_violations | tt | no value | at most 0 | | routed decoder | pending (open rows) |
-| flow_setup | tt | no value | at least 0 ns | | routed decoder | pending (open rows) |
-| flow_hold | tt | no value | at least 0 ns | | routed decoder | pending (open rows) |
+| wake | ss_cold | 42.22 ns | at most 150 ns | 107.8 ns | extracted core | met on the schematic |
+| wake | ss_hot | 42.22 ns | at most 150 ns | 107.8 ns | extracted core | met on the schematic |
+| wake | ff_hot | 43.33 ns | at most 150 ns | 106.7 ns | extracted core | met on the schematic |
+| drive_power | tt | 11.19 mW | at most 20 mW | 8.815 mW | extracted core | met on the schematic |
+| powerdown | ff_hot | 1.34 uA | at most 10 uA | 8.66 uA | extracted core | met on the schematic |
+| evm | tt | 0.656 % | at most 4 % | 3.344 % | envelope model | met on the schematic |
+| evm | ss_cold | 0.517 % | at most 4 % | 3.483 % | envelope model | met on the schematic |
+| evm | ss_hot | 0.64 % | at most 4 % | 3.36 % | envelope model | met on the schematic |
+| model_match | tt | 0.2845 dB | at most 0.5 dB | 0.2155 dB | envelope model | met on the schematic |
+| model_match | ss_cold | 0.1547 dB | at most 0.5 dB | 0.3453 dB | envelope model | met on the schematic |
+| model_match | ss_hot | 0.1361 dB | at most 0.5 dB | 0.3639 dB | envelope model | met on the schematic |
+| model_match | ff_hot | 0.3591 dB | at most 0.5 dB | 0.1409 dB | envelope model | met on the schematic |
+| stress | ff_hot | -0.0634 V | at least 0 V | -0.0634 V | extracted core | missed on the schematic |
+| logic_bench | tt | 0 | at most 0 | 0 | RTL in Icarus | met |
+| logic_reset | tt | 0 | at most 0 | 0 | RTL in Icarus | met |
+| flow_violations | tt | 0 | at most 0 | 0 | routed decoder | met |
+| flow_setup | tt | 4.757 ns | at least 0 ns | 4.757 ns | routed decoder | met |
+| flow_hold | tt | 0.1124 ns | at least 0 ns | 0.1124 ns | routed decoder | met |
 | de_top_stretch | tt | 52.49 % | at least 45 % (stretch) | 7.49 % | extracted core | met on the schematic (stretch) |
-| ampm_stretch | tt | no value | at most 15 deg (stretch) | | envelope model | not in the report |
-| ampm_stretch | ss_cold | no value | at most 15 deg (stretch) | | envelope model | not in the report |
-| ampm_stretch | ss_hot | no value | at most 15 deg (stretch) | | envelope model | not in the report |
-| ampm_stretch | ff_hot | no value | at most 15 deg (stretch) | | envelope model | not in the report |
-| stress_steps | ff_hot | no value | at least 0 V | | extracted core | pending (open rows) |
-| stress_trim | ff_hot | no value | at least 0 V | | extracted core | pending (open rows) |
+| ampm_stretch | tt | 29.8 deg | at most 15 deg (stretch) | -14.8 deg | envelope model | missed on the schematic (stretch) |
+| ampm_stretch | ss_cold | 35.54 deg | at most 15 deg (stretch) | -20.54 deg | envelope model | missed on the schematic (stretch) |
+| ampm_stretch | ss_hot | 34.45 deg | at most 15 deg (stretch) | -19.45 deg | envelope model | missed on the schematic (stretch) |
+| ampm_stretch | ff_hot | 31.83 deg | at most 15 deg (stretch) | -16.83 deg | envelope model | missed on the schematic (stretch) |
+| stress_steps | ff_hot | -0.0783 V | at least 0 V | -0.0783 V | extracted core | missed on the schematic |
+| stress_trim | ff_hot | -0.0641 V | at least 0 V | -0.0641 V | extracted core | missed on the schematic |
 
 ### Drawn core alone (signoff/core.toml)
 
 | Row | Corner | Value | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| core_pout | tt | 15.95 dBm | at least 12 dBm | 3.955 dBm | extracted core | met |
-| core_pout | ss_cold | no value | at least 12 dBm | | extracted core | not run at this corner |
-| core_pout | ss_hot | no value | at least 12 dBm | | extracted core | not run at this corner |
-| core_pout | ff_hot | no value | at least 12 dBm | | extracted core | not run at this corner |
-| core_de | tt | 52.49 % | at least 30 % | 22.49 % | extracted core | met |
-| core_de | ss_cold | no value | at least 30 % | | extracted core | not run at this corner |
-| core_de | ss_hot | no value | at least 30 % | | extracted core | not run at this corner |
-| core_de | ff_hot | no value | at least 30 % | | extracted core | not run at this corner |
+| core_pout | tt | 15.95 dBm | at least 12 dBm | 3.954 dBm | extracted core | met |
+| core_pout | ss_cold | 14.67 dBm | at least 12 dBm | 2.673 dBm | extracted core | met |
+| core_pout | ss_hot | 13.89 dBm | at least 12 dBm | 1.89 dBm | extracted core | met |
+| core_pout | ff_hot | 16.83 dBm | at least 12 dBm | 4.826 dBm | extracted core | met |
+| core_de | tt | 52.48 % | at least 30 % | 22.48 % | extracted core | met |
+| core_de | ss_cold | 50.65 % | at least 30 % | 20.65 % | extracted core | met |
+| core_de | ss_hot | 45.39 % | at least 30 % | 15.39 % | extracted core | met |
+| core_de | ff_hot | 49.75 % | at least 30 % | 19.75 % | extracted core | met |
 
 ### Row definitions
 
@@ -180,23 +193,9 @@ These rows of `signoff/pending` stand open, each with its reason. Rows named NAM
 
 | Row | Reason |
 |---|---|
-| beckonlock:spec:k_table | the model bench (block fits, k_min) is not built yet |
-| beckonlock:spec:monotonic | the model bench is not built yet |
-| beckonlock:spec:monotonic_mismatch | the model bench is not built yet |
-| beckonlock:spec:evm | the model bench and its 64-QAM run are not built yet |
-| beckonlock:spec:model_match | the model bench is not built yet |
-| beckonlock:spec:logic_bench | the decoder's self-checking Icarus bench is not built yet |
-| beckonlock:spec:logic_reset | the decoder's reset test is not built yet |
-| beckonlock:spec:flow_violations | the decoder's OpenROAD flow script is not built yet |
-| beckonlock:spec:flow_setup | the decoder's OpenROAD flow script is not built yet |
-| beckonlock:spec:flow_hold | the decoder's OpenROAD flow script is not built yet |
 | beckonlock:spec:stress | -0.0634 V at ff_hot (extracted core, attempt 39 in runs/stress_attempts.md; best of attempts 7 to 41 is -0.061 V on the schematic core): with EN and the segment enables sampled on the drive's edge, what remains is the Miller kick of ordinary gate edges in the driver, 0.04 to 0.08 V past the 1.98 V rating on a 50 ps average |
 | beckonlock:spec:stress_steps | -0.0783 V at ff_hot (extracted core, attempt 40): segment 0's gate net GN0 overshoots to 2.06 V on its 50 ps average during the entry steps, seen by the driver's final nfet and the core's switch; the same ordinary gate edges as the stress row |
 | beckonlock:spec:stress_trim | -0.064 V at ff_hot (extracted core, attempt 41), the same driver edges as the stress row |
-| decoder_supply | drive_power and powerdown leave out the decoder's supply current until its synthesised kit cells replace d_cosim in those benches |
-| model | pa_env (Verilog-A, OpenVAF) and make evm are not built yet |
-| fault_circuit_model | planted circuit fault that moves a figure of the model: not built yet |
-| fault_logic | planted logic fault: waits for the logic bench |
 | trim_range | the 3-bit trim does not span the capacitor corners crossed with the opposite process: at ss with R and C low at 85 C it ends at 111 with the tank about 7 % high (runs/crossed_corners.md); rows still met there |
 | typ_tail_rise | make typ (runs/typ_tt.txt, counting up at 20 ns a slot, read 9 ns after each load) reads entries 42, 45 and 59, where the tail level rises, 0.01 to 0.15 dB below the entry before: the new tail unit's current comes up over about 20 ns and the output dips by about 0.27 dB meanwhile. The turning-on units' gates charge through their 2/0.18 pass pfets (about 5 ns) and pull VTAIL down by 80 mV, which its 80 uA branch restores over about 20 ns (doc/failures.md). The function row steps down and is met; the pass pfets and VTAIL's branch are not changed yet, and make typ's slots are not lengthened for it |
 
@@ -287,11 +286,17 @@ Drains at the top entry at tt (extracted core). Made by the `top` testbench at t
 
 Output and bias after EN rises at the top entry at tt (extracted core). Made by the top entry's part of a `wake` run at tt, drawn by `make wake-plot`; last committed in 35bf2e4 (2026-12-21).
 
-AM-AM and AM-PM before and after predistortion at tt (envelope model): not drawn yet, because pa_env (Verilog-A, OpenVAF) and make evm are not built yet (`evm_amam_ampm.png`).
+![AM-AM and AM-PM before and after predistortion at tt](evm_amam_ampm.png)
 
-64-QAM constellation after predistortion at tt (envelope model): not drawn yet, because pa_env (Verilog-A, OpenVAF) and make evm are not built yet (`evm_constellation.png`).
+AM-AM and AM-PM before and after predistortion at tt (envelope model). Made by `make evm`; last committed in 79bfb65 (2026-12-21).
 
-64-QAM output spectrum at tt (envelope model): not drawn yet, because pa_env (Verilog-A, OpenVAF) and make evm are not built yet (`evm_spectrum.png`).
+![64-QAM constellation before and after predistortion at tt](evm_constellation.png)
+
+64-QAM constellation before and after predistortion at tt (envelope model). Made by `make evm`; last committed in 79bfb65 (2026-12-21).
+
+![64-QAM output spectrum before and after predistortion at tt](evm_spectrum.png)
+
+64-QAM output spectrum before and after predistortion at tt (envelope model). Made by `make evm`; last committed in fe4b0ab (2026-12-21).
 
 ![Layout of the drawn core, pa_core](core_layout.png)
 
