@@ -67,7 +67,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The block runs' low codes had not settled.** In 5 ns slots the array alone at codes 1 to 24 still moved by up to 6 % a period: a step at low codes rings in the centre-tap feed for several periods. Those slots are now 12 ns, and the PO's own slots 25 to 30 ns, since its supply current creeps for about 20 ns at tt as it settles into free running (11.5 mA after 30 ns, from 15.9 mA).
 - **The first lock time constant read 25 % long.** The slope of log |V - V(end)| on one-period phasors gave 2.0 ns for a 1.6 ns exponential, since a one-period window of a decaying carrier leaks its image. tau is now the time to fall by 1/e from a fifth of the step, which the test's exponential gives within 5 %.
 - **The model read entry 42 below entry 41 at ss_cold.** Fitted to every row alike, the model put entry 42 (code 40, tail 01) 0.006 dB below entry 41 (code 42, tail 00) at ss_cold, where the transistors give +0.022 dB; the fit's residuals near the clamp are about 0.02 dB. The fit now also holds the rise across each change of tail level (the pairs 41 and 42, 44 and 45, 58 and 59), at five times a row's weight, and reads the array alone at code 42. mono_step_db at ss_cold became +0.020 dB.
-- **The model's planted fault hides from EVM.** With segments 3 and 4 crossed at the driver, the model fitted to those block runs still matched the transistors (0.25 dB) and the lookup predistortion still reached 0.5 % EVM, because it picks entries by their measured amplitude. Only the order of the entries shows the slip (mono_step_db -9 dB at entry 15), so the fault is aimed at monotonic_mismatch.
+- **The model's planted fault hides from EVM.** With segments 3 and 4 crossed at the driver, the model fitted to those block runs still matched the transistors (0.25 dB) and the lookup predistortion still reached 0.5 % EVM, because it picks entries by the model's own amplitudes, which carry the slip. Only the order of the entries shows the slip (mono_step_db -9 dB at entry 15), so the fault is aimed at monotonic_mismatch.
 
 ## Decoder
 
