@@ -19,7 +19,8 @@ vreq0 req0 0 {vdd}
 
 .control
 save i(vddpa) i(vddd) i(viref) i(v.xpa.vdecoder)
-tran 5p 60n 0 5p
+* 10 ps gives the 5 ps figure within 2 % (1.362 against 1.340 uA at ff_hot) in two thirds of the time
+tran 10p 60n 0 10p
 * Mean over 20 ns after the state is known, whole clock periods
 meas tran pd_ipa avg i(vddpa) from=40n to=60n
 meas tran pd_idd avg i(vddd) from=40n to=60n

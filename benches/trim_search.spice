@@ -1,7 +1,8 @@
 * Tank trim: 3-step successive approximation at the top entry, inside the bench's
 * own transient. The bench sets tstop (its end time) and gate_p, gate_n (the top
 * segment's switch drives) before this block and adds its own stops. It may set
-* save_from, the time before which nothing is kept. Each step
+* save_from, the time before which nothing is kept, and trim_step, the transient's
+* step (5 ps unless set). Each step
 * applies a code, waits 4 ns and takes the phase error of the drains against the
 * switch drive over 9 drive periods. A positive error means the tank sits above f0,
 * so the bit is kept.
@@ -20,7 +21,11 @@ if $?save_from
 else
   set save_from = 0
 end
-tran 5p $tstop $save_from 5p
+if $?trim_step
+else
+  set trim_step = 5p
+end
+tran $trim_step $tstop $save_from $trim_step
 let supply = v(vddd)[0]
 while trim_bit >= 1
   let trim_code = trim_code + trim_bit

@@ -36,13 +36,15 @@ ENTRY_SLOT = 10e-9
 RELOCK_SLOT = 20e-9  # an entry after the PO has run free
 PO_SLOTS = {3: 30e-9, 2: 25e-9, 1: 25e-9}  # the free-running PO's current creeps for about 20 ns at tt
 ARRAY_SLOT = 6e-9  # codes of 40 and up, near the clamp
-LOW_SLOT = 12e-9  # lower codes, where the cascodes saturate and the supply feed rings after a step
+LOW_SLOT = 10e-9  # lower codes, where the cascodes saturate and the supply feed rings after a step
+FIRST_ARRAY_SLOT = 12e-9  # the tail turns off as the array takes over
 ENTRY_PERIODS = 4
 ARRAY_PERIODS = 1
 PO_PERIODS = 8
 SETTLED = (0.01, 1.0)  # the last period may differ from the one before by this share and these degrees
 CURRENT_SETTLED = 0.02  # so may the supply current, and the PO's over the two halves of its window
 CLAMP_CODES = (63, 60, 55, 48, 40)  # the array alone near the clamp, for the fit
+EVM_CORNERS = ("tt", "ss_cold", "ss_hot")  # the evm row's
 
 
 class ModelError(Exception):
@@ -119,8 +121,7 @@ def plan(table, corner=True):
             if tail:
                 uses.setdefault(code, "current")
     for code in sorted(uses, reverse=True):
-        first = slots[-1]["kind"] != "array"  # the tail turns off as the array takes over
-        length = LOW_SLOT if first or code < 40 else ARRAY_SLOT
+        length = FIRST_ARRAY_SLOT if slots[-1]["kind"] != "array" else LOW_SLOT if code < 40 else ARRAY_SLOT
         slots.append({"kind": "array", "code": code, "tail": 0, "length": length, "use": uses[code],
                       "k": corner and code in {code for code, tail in table if tail}})
     start = LIST_START
@@ -525,12 +526,15 @@ def main(argv=None):
         print(f"entry{entry}_err_db = {error_db:.3f}")
         print(f"entry{entry}_err_deg = {error_deg:.2f}")
     worst_k, worst_entry = k_min(figures, table)
-    before, _, _ = qam_run(folder / "env", "qam_linear", values, linear_requests)
-    after, _, _ = qam_run(folder / "env", "qam_predistorted", values, predistorted_requests)
-    print(f"evm_before_pct = {before:.3f}")
     print(f"k_entry = {worst_entry}")
     print(f"k_min = {worst_k:.4f}")
     print(f"model_err_db = {found['model_err_db']:.4f}")
+    if os.environ.get("SIGNOFF_CORNER", "tt") not in EVM_CORNERS:
+        print(f"64-QAM is not run at {os.environ['SIGNOFF_CORNER']}: the evm row is judged at {', '.join(EVM_CORNERS)}.")
+        return
+    before, _, _ = qam_run(folder / "env", "qam_linear", values, linear_requests)
+    after, _, _ = qam_run(folder / "env", "qam_predistorted", values, predistorted_requests)
+    print(f"evm_before_pct = {before:.3f}")
     print(f"evm_pct = {after:.3f}")
 
 

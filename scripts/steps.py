@@ -105,11 +105,10 @@ def write_deck(folder, template, header, netlist, step, lines=()):
     template with its includes read in, at the given step."""
     folder.mkdir(parents=True, exist_ok=True)
     body = flatten(template, folder)
-    text = "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"', *lines, *body[1:]]) + "\n"
-    # The trim search fixes its own step, so the step is set here.
-    text, count = re.subn(r"(?m)^tran 5p (\$tstop \S+) 5p$", f"tran {step} \\1 {step}", text)
-    if count != 1:
-        raise measure.MeasureError("the trim search no longer holds one line 'tran 5p $tstop START 5p'")
+    if sum(line.strip() == "tran $trim_step $tstop $save_from $trim_step" for line in body) != 1:
+        raise measure.MeasureError("the trim search no longer holds one line 'tran $trim_step $tstop $save_from $trim_step'")
+    step_lines = [".control", f"set trim_step = {step}", ".endc"]
+    text = "\n".join([body[0], f'.include "{header}"', f'.include "{netlist}"', *step_lines, *lines, *body[1:]]) + "\n"
     (folder / "part.sp").write_text(text)
 
 

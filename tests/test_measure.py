@@ -215,3 +215,19 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "none.dat")
+
+
+def test_a_command_bench_deck_sets_the_trim_search_step(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("title line\nr1 a 0 1\n.control\ntran $trim_step $tstop $save_from $trim_step\n.endc\n.end\n")
+    steps.write_deck(tmp_path / "run", template, "header.spice", "cells.spice", "10p", ["* part lines"])
+    lines = (tmp_path / "run/part.sp").read_text().splitlines()
+    assert lines[0] == "title line"
+    assert lines.index("set trim_step = 10p") < lines.index("* part lines") < lines.index("tran $trim_step $tstop $save_from $trim_step")
+
+
+def test_a_deck_without_the_trim_search_transient_fails(tmp_path):
+    template = tmp_path / "bench.sp"
+    template.write_text("title line\n.control\ntran 5p 10n\n.endc\n.end\n")
+    with pytest.raises(measure.MeasureError, match="trim_step"):
+        steps.write_deck(tmp_path / "run", template, "header.spice", "cells.spice", "10p")
