@@ -106,15 +106,14 @@ wake: all
 	$(SIM) wake --corner tt | grep -E 't_lock'
 
 # Both configurations side by side where there are cores for it: the core's needs only its
-# four extracted top runs, its DRC, LVS and fault, and ends in a few minutes. The main one is
-# given half again the machine's cores, because signoff shares them out among its three faults
-# at the end (two each of eight), and the model's fault reruns four mismatch samples.
-# Each keeps its own report and exit status.
+# four extracted top runs, its DRC, LVS and fault, and ends in a few minutes, so the main one
+# takes every core. More jobs than cores made the run slower, since steps and wake run their
+# parts side by side. Each keeps its own report and exit status.
 test: all
 	python3 -m pytest -q tests
 	@cores=$$(nproc); mkdir -p build; \
 	if [ $$cores -ge 6 ]; then \
-	    signoff run -j $$((cores * 3 / 2)) signoff/beckonlock.toml > build/beckonlock.signoff.txt 2>&1 & pid=$$!; \
+	    signoff run -j $$cores signoff/beckonlock.toml > build/beckonlock.signoff.txt 2>&1 & pid=$$!; \
 	    signoff run -j 2 signoff/core.toml > build/core.signoff.txt 2>&1; core=$$?; \
 	    wait $$pid; main=$$?; \
 	else \

@@ -5,11 +5,8 @@ beckonlock drive power: driver, decoder and bias supply at the top entry, decode
 xpa rfin_p rfin_n drn_p drn_n req5 req4 req3 req2 req1 req0 clk rst_n en trim2 trim1 trim0
 + iref vddpa vddd 0 pa_top_cells
 
-* The decoder's cells make this deck three times as slow as top, so it runs at 10 ps, which
-* gave 11.187 mW against 11.185 mW at 5 ps (tt).
 .control
 save i(v.xpa.vdecoder)
-set trim_step = 10p
 .endc
 .include top_entry.spice
 

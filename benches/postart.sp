@@ -31,7 +31,8 @@ xprobe probe_drain probe_gate 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=160 nf=8
 set num_threads=1
 save v(drn_p) v(drn_n) v(xpa.xcore.tail) v(xpa.vtail) v(xpa.voscg) v(xpa.vcasc) i(vddpa)
 save @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vdsat] @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vds]
-tran 5p 40n 0 5p
+* 10 ps gives the 5 ps swing to four digits (tt, ss_hot and ff_hot)
+tran 10p 40n 0 10p
 let spare = @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xprobe.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
 meas tran tail_spare_v min spare from=30n to=40n
 meas tran tail_spare_mean_v avg spare from=30n to=40n

@@ -12,8 +12,11 @@ vreq2 req2 0 {vdd}
 vreq1 req1 0 {vdd}
 vreq0 req0 0 {vdd}
 
+* 10 ps gives the 5 ps figures within 0.002 dB and 0.03 % of drain efficiency (tt, ss_hot
+* and ff_hot) in about half the time.
 .control
 set tstop = 75n
+set trim_step = 10p
 set gate_p = xpa.xanalog.gp5
 set gate_n = xpa.xanalog.gn5
 .endc
