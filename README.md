@@ -30,33 +30,34 @@ each corner, carries the rows that need all 64 entries or a 64-QAM stream.
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 79bfb65 on this machine
-(both `signoff run`s, as `make test` starts them). Every transistor figure is from the drawn
-core's extraction (`signoff extract`, its parallel fingers merged into multi-finger devices by
-`scripts/merge_fingers.py`, every capacitance kept), with the driver and the bias from their
-schematics with the kit's junction areas. The decoder runs through d_cosim, except in `drive`
-and `pdown`, which simulate its 56 kit cells. The model rows come from the envelope model
-fitted at the same corner. `signoff/core.toml` runs the same `top` bench around the same
-extracted core for its rows core_pout and core_de (13.89 dBm and 45.39 % at ss_hot), where it
-passes (SIGNOFF PASS). The main configuration ends SIGNOFF OPEN: the three stress rows are
-missed and stand in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit 445a834 on this machine
+(both `signoff run`s, as `make test` starts them; 25.4 minutes on eight cores). Every transistor
+figure is from the drawn core's extraction (`signoff extract`, its parallel fingers merged into
+multi-finger devices by `scripts/merge_fingers.py`, every capacitance kept), with the driver and
+the bias from their schematics with the kit's junction areas. The decoder runs through d_cosim,
+except in `drive` and `pdown`, which simulate its 56 kit cells. The model rows come from the
+envelope model fitted at the same corner, and k_table from the model bench's block runs of the
+transistors. `signoff/core.toml` runs the same `top` bench around the same extracted core for its
+rows core_pout and core_de (13.89 dBm and 45.41 % at ss_hot), where it passes (SIGNOFF PASS).
+The main configuration ends SIGNOFF OPEN: the three stress rows are missed and stand in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| pout_top, pout_typ | >= 12 dBm; 14 to 16 dBm at tt | 15.95 dBm | 14.67 dBm | 13.89 dBm | 16.83 dBm | `top` |
-| de_top (stretch 45 % at tt) | >= 30 % | 52.5 % | 50.7 % | 45.4 % | 49.7 % | `top` |
+| pout_top, pout_typ | >= 12 dBm; 14 to 16 dBm at tt | 15.96 dBm | 14.67 dBm | 13.89 dBm | 16.83 dBm | `top` |
+| de_top (stretch 45 % at tt) | >= 30 % | 52.5 % | 50.7 % | 45.4 % | 49.8 % | `top` |
 | po_start | >= 0.5 V | 1.51 V | 0.76 V | 0.72 V | 2.12 V | `postart` |
 | range | >= 20 dB | 32.9 dB | 34.3 dB | 35.3 dB | 32.3 dB | `steps` |
 | function (bad entries) | 0 | 0 | 0 | 0 | 0 | `steps` |
 | wake (longest of entries 63, 31, 0) | <= 150 ns | 44.4 ns | 42.2 ns | 42.2 ns | 43.3 ns | `wake` |
 | drive_power | <= 20 mW | 11.19 mW | | | | `drive` |
-| powerdown | <= 10 uA | | | | 1.34 uA | `pdown` |
+| powerdown | <= 10 uA | | | | 1.36 uA | `pdown` |
 | k_table | >= 1 | 3.33 | 5.45 | 4.47 | 2.66 | `model`, block runs |
-| model_match | <= 0.5 dB | 0.28 dB | 0.15 dB | 0.14 dB | 0.36 dB | `model` |
+| model_match | <= 0.5 dB | 0.29 dB | 0.16 dB | 0.14 dB | 0.35 dB | `model` |
 | monotonic | >= 0 dB | 0.038 dB | 0.020 dB | 0.058 dB | 0.031 dB | `model` |
 | monotonic_mismatch (4 samples at tt) | >= 0 dB | 0.037 to 0.038 dB | | | | `model` |
-| evm | <= 4 % | 0.66 % | 0.52 % | 0.64 % | | `model` |
-| ampm_stretch (stretch) | <= 15 deg | 29.8 deg | 35.5 deg | 34.4 deg | 31.8 deg | `model` |
+| evm | <= 4 % | 0.66 % | 0.53 % | 0.71 % | | `model` |
+| ampm_stretch (stretch) | <= 15 deg | 29.8 deg | 35.5 deg | 34.4 deg | 31.7 deg | `model` |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | `logic` |
 | flow_violations | 0 | 0 | | | | `flow` |
 | flow_setup, flow_hold | >= 0 ns | 4.757 ns, 0.112 ns | | | | `flow` |
@@ -83,7 +84,7 @@ Notes on these figures:
   gate net GN0, which reaches 2.06 V (-0.078 V). EN and the segment enables are sampled on the
   drive's own edge, so EN switching no longer sets the figure. The 41 attempts are recorded in
   `runs/stress_attempts.md`.
-- AM-PM across the 64 entries before predistortion is 30 to 36 degrees, twice the stretch aim.
+- AM-PM across the 64 entries before predistortion is 30 to 35 degrees, twice the stretch aim.
   It comes from the segments' own delays at low entries (a block run of a mismatch sample at tt
   read 68 deg at code 1 and 88 to 89 deg at codes 8 and 16) and from the detuning that the
   switches' capacitance adds, and the predistortion removes it (EVM 15.5 % before and 0.66 %
@@ -157,24 +158,27 @@ Each bench is a plain ngspice deck in `benches/`, or a command that runs such de
 (`steps`, `wake`) or runs its block runs and then its own decks (`model`), run by `signoff` at
 its row's corners with the blocks as listed cells. The measurement scripts in `scripts/` read
 the waveform files that the decks write. Every transistor bench searches the trim first, inside
-its own transient, and every run uses the KLU solver, which gave the sparse solver's figures for
-`top` at tt in three quarters of its time.
+its own transient. Every run uses the KLU solver, which gave the sparse solver's figures for
+`top` at tt in three quarters of its time. Every bench that CI runs steps at 10 ps but the stress
+benches, at 5 ps; 10 ps gave the 5 ps figures of `top` within 0.002 dB and 0.03 % of efficiency.
+`make typ` and `make table` keep 5 ps.
 
 | Bench | Simulated | Time for one corner in that run | Corners |
 |---|---|---|---|
-| `top` | 75 ns at 5 ps | 134 to 147 s wall | 4 |
-| `drive` | 75 ns at 5 ps, decoder as kit cells | 411 s wall | 1 |
-| `postart` | 40 ns | 40 to 56 s wall | 4 |
-| `steps` | two parts of 455 and 495 ns at 10 ps, side by side | 345 to 540 s of CPU a part | 4 |
-| `wake` | three processes of 292, 292 and 222 ns at 10 ps, side by side | 159 to 298 s of CPU a process (tt) | 4 |
-| `model` | block runs of 470 ns at 10 ps (216 ns for a mismatch sample), then the model | 316 to 382 s of CPU for the block runs (149 to 177 s a sample) | 4, and 4 samples |
-| `pdown` | 60 ns, decoder as kit cells | 306 s wall | 1 |
+| `top` | 75 ns | 106 to 155 s wall | 4 |
+| `drive` | 75 ns, decoder as kit cells | 319 s wall | 1 |
+| `postart` | 40 ns | 29 to 38 s wall | 4 |
+| `steps` | two parts of 455 and 495 ns, side by side | 332 to 463 s of CPU a part | 4 |
+| `wake` | three processes of 292, 292 and 222 ns, side by side | 158 to 277 s of CPU a process | 4 |
+| `model` | block runs of 450 ns (204 ns for a mismatch sample), then the model | 250 to 312 s of CPU for the block runs (119 to 152 s a sample) | 4, and 4 samples |
+| `pdown` | 60 ns, decoder as kit cells | 216 s wall | 1 |
 | `logic` | two Icarus testbenches | about 2 s | 1 |
 | `flow` | ORFS and OpenSTA on two cores | about 2 minutes wall | 1 |
-| `stress`, `stress_steps`, `stress_trim` | 150, 112 and 92 ns | 194, 108 and 94 s wall | 1 |
+| `stress`, `stress_steps`, `stress_trim` | 150, 112 and 92 ns at 5 ps | 269, 134 and 95 s wall | 1 |
 
-The beckonlock run's spec group took 1499 s and its three faults 309 s; the core's spec group
-took 315 s. The whole `.ci/run` took 31.5 minutes on eight cores and 195 core-minutes (user and
-system time of the run's processes), past the 30 minutes planned. In that run the main
-configuration had six of the eight cores, and two stood idle once the core's configuration had
-ended after about seven minutes; `make test` now gives it every core.
+The beckonlock run's spec group took 1195 s and its three faults 272 s (the model's fault reruns
+its four samples two at a time, 271 s; the bias's reruns `pdown`, 127 s); the core's spec group
+took 307 s. The whole `.ci/run` took 25.4 minutes on eight cores and 162 core-minutes (user and
+system time of the run's processes), within the 30 minutes and about 200 core-minutes planned.
+`make typ` ran to its end on a fresh clone of a2b848f with an empty HOME in 25.5 minutes, and
+gave `runs/typ_tt.txt` unchanged.

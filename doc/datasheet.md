@@ -77,28 +77,28 @@ Q. model_match holds it to the transistors at eight entries that the fit does no
 
 ## Specification
 
-The figures below come from the signoff reports in `build/signoff/beckonlock/spec`, `build/signoff/core/spec`, written on 2026-12-21 03:04 UTC on commit 79bfb65. Each row is given at each of its corners, with its margin to the nearer limit (negative where the row is missed) and signoff's status.
+The figures below come from the signoff reports in `build/signoff/beckonlock/spec`, `build/signoff/core/spec`, written on 2026-12-21 05:23 UTC on commit 445a834. Each row is given at each of its corners, with its margin to the nearer limit (negative where the row is missed) and signoff's status.
 
 The source of a row is its testbench. Every transistor testbench simulates the drawn core from its extraction (extracted core), with the driver and the bias from their schematics and the decoder in the loop through d_cosim, so signoff's status for such a row ends in 'on the schematic'. The `model` rows come from the envelope model, `logic` from the RTL in Icarus and `flow` from the routed decoder.
 
 | Row | Corner | Value | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| pout_top | tt | 15.95 dBm | at least 12 dBm | 3.955 dBm | extracted core | met on the schematic |
-| pout_top | ss_cold | 14.67 dBm | at least 12 dBm | 2.673 dBm | extracted core | met on the schematic |
-| pout_top | ss_hot | 13.89 dBm | at least 12 dBm | 1.887 dBm | extracted core | met on the schematic |
-| pout_top | ff_hot | 16.83 dBm | at least 12 dBm | 4.826 dBm | extracted core | met on the schematic |
-| de_top | tt | 52.49 % | at least 30 % | 22.49 % | extracted core | met on the schematic |
-| de_top | ss_cold | 50.65 % | at least 30 % | 20.65 % | extracted core | met on the schematic |
-| de_top | ss_hot | 45.36 % | at least 30 % | 15.36 % | extracted core | met on the schematic |
-| de_top | ff_hot | 49.75 % | at least 30 % | 19.75 % | extracted core | met on the schematic |
-| pout_typ | tt | 15.95 dBm | at least 14, at most 16 dBm | 0.04536 dBm | extracted core | met on the schematic |
+| pout_top | tt | 15.96 dBm | at least 12 dBm | 3.956 dBm | extracted core | met on the schematic |
+| pout_top | ss_cold | 14.67 dBm | at least 12 dBm | 2.674 dBm | extracted core | met on the schematic |
+| pout_top | ss_hot | 13.89 dBm | at least 12 dBm | 1.889 dBm | extracted core | met on the schematic |
+| pout_top | ff_hot | 16.83 dBm | at least 12 dBm | 4.828 dBm | extracted core | met on the schematic |
+| de_top | tt | 52.52 % | at least 30 % | 22.52 % | extracted core | met on the schematic |
+| de_top | ss_cold | 50.67 % | at least 30 % | 20.67 % | extracted core | met on the schematic |
+| de_top | ss_hot | 45.38 % | at least 30 % | 15.38 % | extracted core | met on the schematic |
+| de_top | ff_hot | 49.78 % | at least 30 % | 19.78 % | extracted core | met on the schematic |
+| pout_typ | tt | 15.96 dBm | at least 14, at most 16 dBm | 0.04366 dBm | extracted core | met on the schematic |
 | function | tt | 0 | at most 0 | 0 | extracted core | met on the schematic |
 | function | ss_cold | 0 | at most 0 | 0 | extracted core | met on the schematic |
 | function | ss_hot | 0 | at most 0 | 0 | extracted core | met on the schematic |
 | function | ff_hot | 0 | at most 0 | 0 | extracted core | met on the schematic |
 | po_start | tt | 1.513 V | at least 0.5 V | 1.013 V | extracted core | met on the schematic |
 | po_start | ss_cold | 0.7648 V | at least 0.5 V | 0.2648 V | extracted core | met on the schematic |
-| po_start | ss_hot | 0.722 V | at least 0.5 V | 0.222 V | extracted core | met on the schematic |
+| po_start | ss_hot | 0.7219 V | at least 0.5 V | 0.2219 V | extracted core | met on the schematic |
 | po_start | ff_hot | 2.124 V | at least 0.5 V | 1.624 V | extracted core | met on the schematic |
 | range | tt | 32.85 dB | at least 20 dB | 12.85 dB | extracted core | met on the schematic |
 | range | ss_cold | 34.3 dB | at least 20 dB | 14.3 dB | extracted core | met on the schematic |
@@ -108,38 +108,38 @@ The source of a row is its testbench. Every transistor testbench simulates the d
 | k_table | ss_cold | 5.454 | at least 1 | 4.454 | block runs, extracted core | met on the schematic |
 | k_table | ss_hot | 4.468 | at least 1 | 3.468 | block runs, extracted core | met on the schematic |
 | k_table | ff_hot | 2.657 | at least 1 | 1.657 | block runs, extracted core | met on the schematic |
-| monotonic | tt | 0.0378 dB | at least 0 dB | 0.0378 dB | envelope model | met on the schematic |
-| monotonic | ss_cold | 0.02 dB | at least 0 dB | 0.02 dB | envelope model | met on the schematic |
-| monotonic | ss_hot | 0.0575 dB | at least 0 dB | 0.0575 dB | envelope model | met on the schematic |
+| monotonic | tt | 0.0377 dB | at least 0 dB | 0.0377 dB | envelope model | met on the schematic |
+| monotonic | ss_cold | 0.0202 dB | at least 0 dB | 0.0202 dB | envelope model | met on the schematic |
+| monotonic | ss_hot | 0.0576 dB | at least 0 dB | 0.0576 dB | envelope model | met on the schematic |
 | monotonic | ff_hot | 0.0314 dB | at least 0 dB | 0.0314 dB | envelope model | met on the schematic |
-| monotonic_mismatch | tt sample 1 | 0.037 dB | at least 0 dB | 0.037 dB | envelope model | met on the schematic |
-| monotonic_mismatch | tt sample 2 | 0.0374 dB | at least 0 dB | 0.0374 dB | envelope model | met on the schematic |
-| monotonic_mismatch | tt sample 3 | 0.0377 dB | at least 0 dB | 0.0377 dB | envelope model | met on the schematic |
-| monotonic_mismatch | tt sample 4 | 0.0378 dB | at least 0 dB | 0.0378 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 1 | 0.0368 dB | at least 0 dB | 0.0368 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 2 | 0.0372 dB | at least 0 dB | 0.0372 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 3 | 0.0375 dB | at least 0 dB | 0.0375 dB | envelope model | met on the schematic |
+| monotonic_mismatch | tt sample 4 | 0.0376 dB | at least 0 dB | 0.0376 dB | envelope model | met on the schematic |
 | wake | tt | 44.44 ns | at most 150 ns | 105.6 ns | extracted core | met on the schematic |
 | wake | ss_cold | 42.22 ns | at most 150 ns | 107.8 ns | extracted core | met on the schematic |
 | wake | ss_hot | 42.22 ns | at most 150 ns | 107.8 ns | extracted core | met on the schematic |
 | wake | ff_hot | 43.33 ns | at most 150 ns | 106.7 ns | extracted core | met on the schematic |
-| drive_power | tt | 11.19 mW | at most 20 mW | 8.815 mW | extracted core | met on the schematic |
-| powerdown | ff_hot | 1.34 uA | at most 10 uA | 8.66 uA | extracted core | met on the schematic |
-| evm | tt | 0.656 % | at most 4 % | 3.344 % | envelope model | met on the schematic |
-| evm | ss_cold | 0.517 % | at most 4 % | 3.483 % | envelope model | met on the schematic |
-| evm | ss_hot | 0.64 % | at most 4 % | 3.36 % | envelope model | met on the schematic |
-| model_match | tt | 0.2845 dB | at most 0.5 dB | 0.2155 dB | envelope model | met on the schematic |
-| model_match | ss_cold | 0.1547 dB | at most 0.5 dB | 0.3453 dB | envelope model | met on the schematic |
-| model_match | ss_hot | 0.1361 dB | at most 0.5 dB | 0.3639 dB | envelope model | met on the schematic |
-| model_match | ff_hot | 0.3591 dB | at most 0.5 dB | 0.1409 dB | envelope model | met on the schematic |
+| drive_power | tt | 11.19 mW | at most 20 mW | 8.813 mW | extracted core | met on the schematic |
+| powerdown | ff_hot | 1.362 uA | at most 10 uA | 8.638 uA | extracted core | met on the schematic |
+| evm | tt | 0.657 % | at most 4 % | 3.343 % | envelope model | met on the schematic |
+| evm | ss_cold | 0.531 % | at most 4 % | 3.469 % | envelope model | met on the schematic |
+| evm | ss_hot | 0.711 % | at most 4 % | 3.289 % | envelope model | met on the schematic |
+| model_match | tt | 0.2909 dB | at most 0.5 dB | 0.2091 dB | envelope model | met on the schematic |
+| model_match | ss_cold | 0.1592 dB | at most 0.5 dB | 0.3408 dB | envelope model | met on the schematic |
+| model_match | ss_hot | 0.1409 dB | at most 0.5 dB | 0.3591 dB | envelope model | met on the schematic |
+| model_match | ff_hot | 0.3547 dB | at most 0.5 dB | 0.1453 dB | envelope model | met on the schematic |
 | stress | ff_hot | -0.0634 V | at least 0 V | -0.0634 V | extracted core | missed on the schematic |
 | logic_bench | tt | 0 | at most 0 | 0 | RTL in Icarus | met |
 | logic_reset | tt | 0 | at most 0 | 0 | RTL in Icarus | met |
 | flow_violations | tt | 0 | at most 0 | 0 | routed decoder | met |
 | flow_setup | tt | 4.757 ns | at least 0 ns | 4.757 ns | routed decoder | met |
 | flow_hold | tt | 0.1124 ns | at least 0 ns | 0.1124 ns | routed decoder | met |
-| de_top_stretch | tt | 52.49 % | at least 45 % (stretch) | 7.49 % | extracted core | met on the schematic (stretch) |
-| ampm_stretch | tt | 29.8 deg | at most 15 deg (stretch) | -14.8 deg | envelope model | missed on the schematic (stretch) |
-| ampm_stretch | ss_cold | 35.54 deg | at most 15 deg (stretch) | -20.54 deg | envelope model | missed on the schematic (stretch) |
-| ampm_stretch | ss_hot | 34.45 deg | at most 15 deg (stretch) | -19.45 deg | envelope model | missed on the schematic (stretch) |
-| ampm_stretch | ff_hot | 31.83 deg | at most 15 deg (stretch) | -16.83 deg | envelope model | missed on the schematic (stretch) |
+| de_top_stretch | tt | 52.52 % | at least 45 % (stretch) | 7.517 % | extracted core | met on the schematic (stretch) |
+| ampm_stretch | tt | 29.77 deg | at most 15 deg (stretch) | -14.77 deg | envelope model | missed on the schematic (stretch) |
+| ampm_stretch | ss_cold | 35.48 deg | at most 15 deg (stretch) | -20.48 deg | envelope model | missed on the schematic (stretch) |
+| ampm_stretch | ss_hot | 34.37 deg | at most 15 deg (stretch) | -19.37 deg | envelope model | missed on the schematic (stretch) |
+| ampm_stretch | ff_hot | 31.74 deg | at most 15 deg (stretch) | -16.74 deg | envelope model | missed on the schematic (stretch) |
 | stress_steps | ff_hot | -0.0783 V | at least 0 V | -0.0783 V | extracted core | missed on the schematic |
 | stress_trim | ff_hot | -0.0641 V | at least 0 V | -0.0641 V | extracted core | missed on the schematic |
 
@@ -147,14 +147,14 @@ The source of a row is its testbench. Every transistor testbench simulates the d
 
 | Row | Corner | Value | Limit | Margin | Source | Status |
 |---|---|---|---|---|---|---|
-| core_pout | tt | 15.95 dBm | at least 12 dBm | 3.954 dBm | extracted core | met |
-| core_pout | ss_cold | 14.67 dBm | at least 12 dBm | 2.673 dBm | extracted core | met |
-| core_pout | ss_hot | 13.89 dBm | at least 12 dBm | 1.89 dBm | extracted core | met |
-| core_pout | ff_hot | 16.83 dBm | at least 12 dBm | 4.826 dBm | extracted core | met |
-| core_de | tt | 52.48 % | at least 30 % | 22.48 % | extracted core | met |
-| core_de | ss_cold | 50.65 % | at least 30 % | 20.65 % | extracted core | met |
-| core_de | ss_hot | 45.39 % | at least 30 % | 15.39 % | extracted core | met |
-| core_de | ff_hot | 49.75 % | at least 30 % | 19.75 % | extracted core | met |
+| core_pout | tt | 15.96 dBm | at least 12 dBm | 3.956 dBm | extracted core | met |
+| core_pout | ss_cold | 14.67 dBm | at least 12 dBm | 2.674 dBm | extracted core | met |
+| core_pout | ss_hot | 13.89 dBm | at least 12 dBm | 1.891 dBm | extracted core | met |
+| core_pout | ff_hot | 16.83 dBm | at least 12 dBm | 4.828 dBm | extracted core | met |
+| core_de | tt | 52.51 % | at least 30 % | 22.51 % | extracted core | met |
+| core_de | ss_cold | 50.67 % | at least 30 % | 20.67 % | extracted core | met |
+| core_de | ss_hot | 45.41 % | at least 30 % | 15.41 % | extracted core | met |
+| core_de | ff_hot | 49.78 % | at least 30 % | 19.78 % | extracted core | met |
 
 ### Row definitions
 

@@ -58,6 +58,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 - **The old table did not hold on the new core.** At tt, ten entries with the tail on and few array units were not locked (7 to 90 deg of drift). The table was picked again from block runs at all four corners and four mismatch samples.
 - **The cascode bias recovered slowly.** The output at entries 63 and 31 kept moving for about 300 ns after enable, and at the slow corners `steps` entries after a jump of eight entries did not settle within 50 ns. VCASC's replica mirror carried 0.28 mA into 10.8 pF of bypass. It now carries about 0.8 mA, and every `steps` entry settles within 0.1 dB in 13 ns at ss_cold.
 - **The stress benches started outside the conditions of use.** Each starts from a DC point with the drive stopped and EN high, and the first nanoseconds put 2.6 V on VOSCG. The first 5 ns are no longer kept or judged.
+- **CI passed its 30 minutes with the model and the decoder's cells.** The clean-clone run of 79bfb65 took 31.5 minutes and 195 core-minutes: `steps`, `wake` and the model's block runs kept eight cores busy for 25 minutes, and the faults, which signoff runs two cores apiece after the spec group, took 5 more (the model's four samples in two rounds). Giving the main configuration twelve jobs on eight cores made it slower (load 22: each part of `steps` at ff_hot had had 10 minutes of CPU in 26 minutes, and the run was stopped after 27 minutes). `top`, `drive`, `postart` and `pdown` now step at 10 ps, which gives their 5 ps figures within 0.002 dB, 0.03 % of efficiency, 0.02 % of drive power and 2 % of power-down current, the model's low codes take 10 ns slots and its 64-QAM runs only where evm is judged; the run of 445a834 took 25.4 minutes and 162 core-minutes.
 
 ## Envelope model
 
