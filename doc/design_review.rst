@@ -84,7 +84,7 @@ the others are from block testbenches run during design.
      - Trim and code sweeps step inside one transient per process (``stop`` and ``alter``). The
        model's block runs are one transient per corner and sample, and a mismatch sample runs
        only the slots that its fit reads. Every run uses KLU, which gives the sparse solver's
-       figures in three quarters of its time, and every bench but the stress benches steps at
+       figures in three quarters of its time, and every bench of CI but the stress benches steps at
        10 ps. The model's planted fault is aimed at monotonic_mismatch, whose four sample runs
        are the model bench's shortest.
      - The CPU time of each bench and of the whole ``.ci/run`` (25.4 minutes on eight cores and
