@@ -180,5 +180,9 @@ The beckonlock run's spec group took 1195 s and its three faults 272 s (the mode
 its four samples two at a time, 271 s; the bias's reruns `pdown`, 127 s); the core's spec group
 took 307 s. The whole `.ci/run` took 25.4 minutes on eight cores and 162 core-minutes (user and
 system time of the run's processes), within the 30 minutes and about 200 core-minutes planned.
+A last clean-clone run, of 432d5ef (the same benches, with later changes to docs, comments and
+the names of three test cases), gave the same figures in 29.1 minutes and 192 core-minutes: the
+same runs took about a fifth more CPU time that hour (`steps` at tt 926 s of CPU against 776 s), which
+leaves the 30 minutes little room.
 `make typ` ran to its end on a fresh clone of a2b848f with an empty HOME in 25.5 minutes, and
 gave `runs/typ_tt.txt` unchanged.
