@@ -300,3 +300,9 @@ spread, the model's dynamics and the drawn driver and bias.
      - medium
      - Not met yet (ci_time).
      - The README's CI line counts every configuration.
+   * - R24
+     - Wake figures follow 40 ns of power-down with the bias still charged; the trim was said
+       to span the tank at ff_hot.
+     - low
+     - README and datasheet say where both hold.
+     - ``wake``; ``runs/wake_settling.md``; ``top`` at ff_hot.

@@ -104,7 +104,7 @@ def vector_to_params(vector, tau):
     params = dict(zip(FREE, (float(value) for value in vector)))
     params["tau"] = tau
     params["vmin"] = VMIN_SHARE * params["vclamp"]
-    params["detune"] = -TOP * params["detune_unit"]  # the trim centres the tank at the top code
+    params["detune"] = -TOP * params["detune_unit"]  # the trim is searched at the top code
     return params
 
 

@@ -11,7 +11,8 @@ cross-coupled power oscillator whose tail is set by A7..A6. The oscillator start
 their gates), and its gate bias comes from a replica device at full-tail density, so the tail
 sets its current. The decoder's table keeps the array's current at least equal to the tail's at
 every entry (K >= 1), so both parts scale with the code and the oscillator follows the drive. A
-static 3-bit trim centres the tank. The core is drawn (`make core-layout`), and every row is
+static 3-bit trim centres the tank, except at ff_hot, where it ends at 111 with the tank still
+above 900 MHz. The core is drawn (`make core-layout`), and every row is
 judged on its extraction. A Verilog-A model of the PA's complex envelope, fitted to block runs at
 each corner, carries the rows that need all 64 entries or a 64-QAM stream.
 
@@ -64,6 +65,11 @@ ends SIGNOFF OPEN: the four stress rows are missed and stand in `signoff/pending
 | stress | >= 0 V | | | | -0.0605 V (missed) | `stress` |
 | stress_steps, stress_trim, stress_wake | >= 0 V | | | | -0.0606, -0.0605, -0.0606 V (missed) | the three benches |
 | device_form (the project's row) | <= 0.5 % | 0.0005 % | | | 0.0001 % | `device_form` |
+
+The wake figures are for EN rising 40 ns after it fell from the top entry, while VOSCG and VCASC
+are still partly charged. After a longer power-down they start from VSS, and the wake takes
+longer: 51.1 and 60.0 ns at entries 63 and 31 after 240 ns low, in a hand run at tt on the
+extracted core (`runs/wake_settling.md`).
 
 The four planted faults are caught: a dropped via in the core's layout (LVS, `signoff/core.toml`),
 the bias's NREF clamp left out (powerdown), two segment enables crossed at the driver
@@ -123,7 +129,7 @@ Each bit of the array drives its own current and phase while its units' cascodes
 power oscillator's current follows the envelope through V / sqrt(|V|^2 + Vmin^2) at the tail
 level's own gain and phase, and both pass through one drain clamp, c = h / sqrt(h^2 + Vknee^2)
 with h = Vclamp - |V|, so the swing never exceeds Vclamp. The detuning d grows with the units
-that are on and is zero at the top code, where the trim centres the tank. Its inputs are the
+that are on and is zero at the top code, where the trim is searched. Its inputs are the
 8-bit word, the drive phase and EN, and its outputs I and Q.
 
 The `model` bench (`scripts/model.py`) runs one transient of the PA with A and T driven directly

@@ -71,7 +71,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 ## Envelope model
 
 - **The model went NaN at zero envelope.** ngspice found no operating point for pa_env: |V| has no slope at V = 0, so the clamp's derivative was 0/0 there. |V| is now rounded off a millionth of vclamp above zero, in the Verilog-A model and in its Python twin alike.
-- **A detuning per bit let the fit wander.** With six free detunings the fit of a mismatch sample moved the base detuning to its bound of 3 and read one step (entry 34) 0.63 dB down. The detuning is now the base plus a share per unit that is on, zero at the top code, where the trim centres the tank.
+- **A detuning per bit let the fit wander.** With six free detunings the fit of a mismatch sample moved the base detuning to its bound of 3 and read one step (entry 34) 0.63 dB down. The detuning is now the base plus a share per unit that is on, zero at the top code, where the trim is searched.
 - **One phase for the array missed the low codes by 14 degrees.** The single-bit runs read 68 deg at code 1 and 89 deg at codes 8 and 16, because each segment's final inverter has its own delay. Each bit now has its own phase, which the single-bit runs fix.
 - **The block runs' low codes had not settled.** In 5 ns slots the array alone at codes 1 to 24 still moved by up to 6 % a period: a step at low codes rings in the centre-tap feed for several periods. Those slots are now 12 ns, and the PO's own slots 25 to 30 ns, since its supply current creeps for about 20 ns at tt as it settles into free running (11.5 mA after 30 ns, from 15.9 mA).
 - **The first lock time constant read 25 % long.** The slope of log |V - V(end)| on one-period phasors gave 2.0 ns for a 1.6 ns exponential, since a one-period window of a decaying carrier leaks its image. tau is now the time to fall by 1/e from a fifth of the step, which the test's exponential gives within 5 %.

@@ -33,9 +33,10 @@ their last phase error is the tank's detuning that it leaves:
   about 7 % high, and pout_top keeps only 0.22 dB of margin.
 - ff with resistors and capacitors high at -40 C: the search ends at 000 with 3.7 deg left.
 
-The trim's 3 bits of 1.8 % span the MIM spread at the four signed-off corners (codes 100, 100,
-110 and 100 at tt, ss_cold, ss_hot and ff_hot), but not the capacitor corners crossed with the
-opposite process. This stands open as trim_range in signoff/pending.
+In this earlier run on the schematic core, the trim's 3 bits of 1.8 % spanned the MIM spread
+at the four signed-off corners (codes 100, 100, 110 and 100 at tt, ss_cold, ss_hot and ff_hot),
+but not the capacitor corners crossed with the opposite process. On the drawn core the search
+ends at 111 at ff_hot as well (README). Both stand open as trim_range in signoff/pending.
 
 ## What failed on the way
 

@@ -115,3 +115,23 @@ The figure no longer moves after 170 ns at entries 63 and 31, and after 100 ns a
 longest lock fell from 73.3 ns (ss_hot, clean-clone run) to 42.2 ns. The bench now keeps EN
 high for 200, 200 and 130 ns after the three rises (292, 292 and 222 ns a process). The 350 ns
 processes took 336 to 452 s of CPU each with about twelve processes on the eight cores.
+
+## Wake from a settled power-down (main at 8b1efbe, tt)
+
+The bench's EN is low for only 40 ns (52 to 92 ns). In the top process of
+`signoff sim signoff/beckonlock.toml wake --corner tt` (extracted core, driver and bias from
+their schematics), VCASC has fallen from 1.64 to 0.49 V and VOSCG from 1.52 to 0.34 V when EN
+rises, and VTAIL is at VSS. The bias's operating point with EN low (`runs/bias_op.sp` with EN
+at VSS, tt) puts all three at VSS.
+
+The top and middle processes' decks were then run by hand with EN rising at 292 ns instead
+(240 ns low, the same 2.9 ns before a decoder clock edge, 200 ns judged after it; 186 and 181 s
+of CPU). VCASC and VOSCG are within 12 mV of VSS by 150 ns and at VSS when EN rises:
+
+| Entry | Lock after 40 ns low (the bench) | Lock after 240 ns low |
+|---|---|---|
+| 63 | 38.9 ns | 51.1 ns |
+| 31 | 44.4 ns | 60.0 ns |
+
+Entry 0 and the other corners were not run from a settled power-down. The bench and its row
+stay as they are; the README and the datasheet say which power-down their figures follow.
