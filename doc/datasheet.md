@@ -208,7 +208,7 @@ These rows of `signoff/pending` stand open, each with its reason. Rows named NAM
 | beckonlock:spec:stress_steps | -0.0606 V at ff_hot (attempt 49): the same driver edge as the stress row; the VSS shields between the gate tracks removed GN0's lift (-0.0783 V in attempt 40) |
 | beckonlock:spec:stress_trim | -0.0605 V at ff_hot (attempt 50), the same driver edge as the stress row |
 | beckonlock:spec:stress_wake | -0.0606 V at ff_hot (attempt 51): the same driver edge after EN rises from power-down; the driver and the bias run from VDDD, because the driver rail is not in the design (vdrv_rail) |
-| trim_range | the 3-bit trim does not span the tank at ff_hot, where the search ends at 111 with the tank still above 900 MHz (+5 deg), nor at the capacitor corners crossed with the opposite process: at ss with R and C low at 85 C it ends at 111 with the tank about 7 % high (runs/crossed_corners.md); the rows run there are still met, but for the stress rows at ff_hot, which the driver's gate edges miss |
+| trim_range | the 3-bit trim does not span the tank at ff_hot, where the search ends at 111 with the tank still above 900 MHz (+5 deg in top at ff_hot, extracted core), nor at the capacitor corners crossed with the opposite process: at ss with R and C low at 85 C it ends at 111 with the tank about 7 % high (runs/crossed_corners.md); the rows run there are still met, but for the stress rows at ff_hot, which the driver's gate edges miss |
 | typ_tail_rise | make typ (runs/typ_tt.txt, counting up at 20 ns a slot, read 9 ns after each load) reads entries 42, 45 and 59, where the tail level rises, 0.01 to 0.15 dB below the entry before: the new tail unit's current comes up over about 20 ns and the output dips by about 0.27 dB meanwhile. The turning-on units' gates charge through their 2/0.18 pass pfets (about 5 ns) and pull VTAIL down by 80 mV, which its 80 uA branch restores over about 20 ns (doc/failures.md). The function row steps down and is met; the pass pfets and VTAIL's branch are not changed yet, and make typ's slots are not lengthened for it |
 | vdrv_rail | the driver rail VDRV is not in the design: a first cut (commit 664a036, a PMOS pass as a flipped voltage follower against a PNP bandgap, 95 pF of MOS decoupling, a keeper in power-down) met its own rows at four corners and lifted stress at ff_hot from -0.0606 to -0.0303 V (attempt 47), but entering power-down dips VDRV to about 1.69 V and the keeper recharges it over microseconds, so pdown at ff_hot read 14.6 to 57 uA against 10 uA. The core's tail-gate inverters and the bias's enable logic have their VDRV ports, which spice/pa_top.spice ties to VDDD; the stress rows wait on the rail, since no sizing meets the thin rating from a 1.98 V rail |
 | segment_first_edge | a newly enabled segment's first gate edge still trails the running ones by 150 to 250 ps; the VSS shields between the gate tracks keep it from lifting a neighbour (stress_steps, attempt 43), but the enables are not yet timed so that the first edge coincides |

@@ -120,7 +120,7 @@ processes took 336 to 452 s of CPU each with about twelve processes on the eight
 
 The bench's EN is low for only 40 ns (52 to 92 ns). In the top process of
 `signoff sim signoff/beckonlock.toml wake --corner tt` (extracted core, driver and bias from
-their schematics), VCASC has fallen from 1.64 to 0.49 V and VOSCG from 1.52 to 0.34 V when EN
+their schematics), VCASC has fallen from 1.64 to 0.49 V and VOSCG from about 1.5 to 0.34 V when EN
 rises, and VTAIL is at VSS. The bias's operating point with EN low (`runs/bias_op.sp` with EN
 at VSS, tt) puts all three at VSS.
 
